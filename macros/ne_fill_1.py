@@ -1,0 +1,10 @@
+"""ne_fill_1: one site of rails, well and template bands, with no devices."""
+
+from nesttwig.layout import parts
+
+NAME = "ne_fill_1"
+SITES = 1
+
+
+def draw():
+    return parts.new_cell(NAME, SITES)
