@@ -1,12 +1,15 @@
 # nest-twig: build the row cells and run the tests and sign-off.
 
+SHELL    := /bin/bash
 PYTHON   ?= python3
 VENV     := .venv
 PY       := $(VENV)/bin/python
 BUILD    := build
 
 CELLS    := ne_tapvpwrvgnd_1 ne_fill_1 ne_conb_1 ne_inv_1
-LEF_OUT  := $(CELLS:%=lef/%.lef) lef/ne_site.lef
+
+# run a recipe line and print its wall time, for the budget table in doc/budgets.rst
+timed = start=$$(date +%s); $(1); status=$$?; echo "time $@: $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all setup cells views pytest signoff test clean
 
@@ -15,13 +18,11 @@ all: cells
 setup: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e ".[test]"
+	@$(call timed,$(PYTHON) -m venv $(VENV) && $(PY) -m pip install --quiet -e ".[test]")
 	touch $@
 
 cells: setup
-	$(PY) -m nesttwig.layout.build --build $(BUILD) $(CELLS)
+	@$(call timed,$(PY) -m nesttwig.layout.build --build $(BUILD) $(CELLS))
 
 # copy the built LEF into lef/ for committing; signoff's rebuilt check holds the two equal
 views: cells
@@ -29,10 +30,10 @@ views: cells
 	cp $(BUILD)/lef/*.lef lef/
 
 pytest: setup
-	$(PY) -m pytest -q
+	@$(call timed,$(PY) -m pytest -q)
 
 signoff: cells
-	signoff run signoff/ne.toml
+	@$(call timed,signoff run signoff/ne.toml)
 
 test: pytest signoff
 

@@ -152,7 +152,6 @@ HVI_TOP = NWELL_TOP
 # horizontal: diffusion far enough from each cell edge that Magic's own HVNTM and HVI, grown
 # around it, stay inside the cell; that is more than half of diff/tap.15a
 DIFF_EDGE = max(rule("diff/tap.15a") // 2, cif("hvntm enclosure of MV n-diffusion"))
-LI_EDGE = -(-rule("li.3") // 2 // GRID) * GRID
 GATE_LENGTH = rule("poly.13")
 
 
