@@ -86,7 +86,7 @@ CIF_RULES = {
     "hvntm enclosure of MV n-diffusion": (185, "layer HVNTM", "grow"),
     "hvntm clearance of MV p-tap": (185, "templayer hvntm_block *mvpsd", "grow"),
     "nsdm enclosure of n-diffusion": (125, "templayer baseNSDM", "grow"),
-    "hvi enclosure of MV diffusion": (185, "templayer thkox_area ed", "grow"),
+    "hvi enclosure of MV diffusion": (185, "or alldiffmv,mvvar", "grow"),
     "hvi least width around a small p-tap": (840, "templayer small_ptap_mv thkox_area", "grow-min"),
 }
 

@@ -1,0 +1,196 @@
+Design review
+=============
+
+This table holds the findings of the design reviews of nest-twig. Each row gives the case that
+fails, its severity, the fix or the reason there is none yet, and the test or run that covers it.
+Later work that changes the design gets the same review, and its findings are added as new rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 30 7 26 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Magic's HVNTM, derived cell by cell, leaves gaps where cells meet.
+     - In a row of ne_inv_1, ne_fill_1 and ne_inv_1 with n-diffusion 0.15 um from the facing
+       edges, the HVNTM shapes are 0.41 um apart, under hvntm.2 (0.7 um). Direct abutment fails
+       whenever the two insets add up to between 0.37 and 1.07 um. Magic's own DRC regenerates
+       HVNTM on the flat layout and passes the row, but the KLayout deck flags it.
+     - High
+     - HVNTM is a template band across the full width of every row cell, from y = 0.39 um to
+       1.41 um. Its lower edge is 0.185 um above the p-tap (top at 0.205 um) in every cell,
+       including the tap cell, so the band needs no notch over the tap.
+     - The drc and abutment items of ``signoff run signoff/ne.toml``, which abut every pair of
+       the four cells in every flip, with no hvntm.2 item. The band tests in
+       tests/test_template.py.
+   * - 2
+     - The HVI rectangle covered only the cell box.
+     - ne_fill_1 has no MV diffusion, so its only HVI was the 0.48 by 4.07 um box, while its
+       n-well band runs above y = 4.07 um. That strip of n-well lies outside every HVI and breaks
+       nwell.9 in a single row and in an outer row of the routed block.
+     - High
+     - HVI is one rectangle across the full width, from y = -0.42 um to 4.605 um, which is the
+       top edge of the n-well band. Every row cell has it, including tap and fill.
+     - The drc and abutment items, with no nwell.9 or hvi.2a item. tests/test_template.py.
+   * - 3
+     - There was no buffer cell for the first routing of the block.
+     - OpenROAD-flow-scripts runs repair_design, buffer_ports and insbuf by default. With only
+       ne_inv_1, ne_mux2_1, ne_ebufn_2 and ne_conb_1 in the Liberty, the resizer finds no buffer
+       and the flow stops.
+     - High
+     - ne_buf_4 is built with the central cells, ahead of the block, and is the buffer of our
+       platform.
+     - Not built yet. ne_buf_4 comes with step 6 and the block with step 7 of the order of
+       work. The block's flow must then reach 6_final with no RSZ error.
+   * - 4
+     - The synthesis step of OpenROAD-flow-scripts rejects the three-state bus.
+     - synth.tcl has no ``tribuf`` pass and ends with ``check -assert``. Two drivers written as
+       ``assign y = s ? a : 4'bz`` stop Yosys 0.69 with "multiple conflicting drivers".
+     - High
+     - Our own Yosys script (``tribuf``, a techmap of $_TBUF_ onto ne_ebufn_2 and ne_einvp_1,
+       ``hilomap``) writes the netlist, which enters the flow through SYNTH_NETLIST_FILES. The
+       script fails on a net where an ordinary driver shares the net with three-state drivers.
+       Row 17 replaces the ``abc`` step that the script had at first.
+     - Not built yet. The block comes with step 7. A bus bit that also has an ordinary driver
+       must fail, and the block must reach 6_final.
+   * - 5
+     - A swap of rise and fall in the cost could not be caught.
+     - Every planned term of the cost was symmetric in rise and fall. The planted swap then
+       changed no cost and no test, and the faults check of signoff would fail.
+     - High
+     - Delays are kept by output edge from the measurement on, and the cost breakdown logs the
+       signed (t_rise - t_fall)/mean of every arc. The swap is planted where the cost reads the
+       edges, and the skew fault flips the sign of the weighted term.
+     - Not built yet. The sizing loop comes with step 9. The signed values must match
+       cell_rise and cell_fall on ne_inv_1 with equal widths, and the faults check must catch
+       both planted patches.
+   * - 6
+     - A disable arc can't be measured from 50 % to 50 % into a capacitor.
+     - ne_ebufn_2 drives Z high into 30 fF when TE_B rises. Both devices turn off and Z holds
+       3.3 V for tens of microseconds, so the measure never fires. The arc is then missing and
+       the liberty and arcs items fail.
+     - High
+     - Enable arcs start with the output at the other rail. Disable arcs use a stated pull and
+       threshold, the same as the arc decks of signoff.
+     - Not built yet. The characteriser comes with step 2, the next issue. A characteriser test
+       must fail a disable measure that has no pull, and the liberty and arcs items must pass the
+       TE_B arcs at both corners.
+   * - 7
+     - The characterisation budget did not close on two cores.
+     - 85 side-state arcs at 49 grid points make 4,165 transients a corner, and parsing the
+       models costs 9 to 12 s per ngspice process. One deck per arc and corner takes 73 min on
+       two cores at a 5 ps step. One deck holding every grid point of ne_mux4_1 needs about
+       40 GB. The two-core budget summed to 62 min before any install time.
+     - High
+     - One ngspice process per cell and corner steps through the grid with ``alter``. The time
+       step is capped at 20 ps, and the full grid is swept only for the slowest side state. The
+       budget has an install line, and every CI step prints its wall time.
+     - Not built yet. The characteriser comes with step 2, the next issue. A test compares the
+       20 ps step with a 1 ps run at the reference point. The CI step times on two cores
+       (taskset -c 0,1) are measured and kept in doc/budgets.rst.
+   * - 8
+     - One bad candidate stalled a whole generation.
+     - Differential evolution proposes a width of 0.38 um. Every g5v0d10v5 model bin starts at
+       0.42 um, so ngspice stops at setup and the shared generation deck gives no cost for any
+       candidate.
+     - Medium
+     - Widths are bounded below by 0.42 um. A failed candidate gets a penalty and is logged,
+       and a failed deck is split in halves until the failing candidate stands alone.
+     - Not built yet. The sizing loop comes with step 9. A generation holding a 0.40 um
+       candidate and a planted extraction mismatch must finish with both logged as failed and
+       the other costs within 0.5 ps of a clean deck.
+   * - 9
+     - The sizing loop took days on ne_mux4_1.
+     - 12 free widths need 9,000 to 14,000 evaluations. With 64 side states a candidate takes
+       13 to 44 s a corner, which is 51 to 174 h in all.
+     - Medium
+     - Widths are tied by symmetry into about 6 groups, the population and iteration counts are
+       set explicitly, and the loop measures one side state per arc at the reference point. The
+       plan gives a time budget for each cell.
+     - Not built yet. The sizing loop comes with step 9. A timed two-generation run on
+       ne_mux2_1 logs the wall time of each generation.
+   * - 10
+     - The area term made differential evolution stop early.
+     - scipy stops when the spread of the costs falls under atol + tol times their mean. A
+       large and nearly constant area term stopped a surrogate cost after 2 generations at 5 %
+       above its optimum.
+     - Medium
+     - Every term is normalised at the starting point, and area counts the sites above the
+       smallest width of the topology. The optimiser runs with tol = 0 and an absolute atol, and
+       its bounds come from the template bands.
+     - Not built yet. The sizing loop comes with step 9. Adding a constant to every cost must
+       leave the chosen widths unchanged for a fixed seed.
+   * - 11
+     - Taps in facing rows one site apart were too close.
+     - Taps are centred on the shared rail line so that flipped rows see the same shape. Two
+       tap cells in facing rows, offset by one site (0.48 um), put their taps 0.18 um apart,
+       under difftap.3 (0.27 um). This was found when the first abutment run failed.
+     - High
+     - The tap diffusion is 0.21 um wide, which is one site less 0.27 um, so taps one site
+       apart keep 0.27 um.
+     - The abutment item of ``signoff run signoff/ne.toml``.
+   * - 12
+     - The HVI that Magic derives around a small p-tap reached below the HVI band.
+     - Magic widens the HVI of a small p-tap to 0.84 um (grow-min 840 on small_ptap_mv in the
+       GDS output section of the tech file). It reached 0.03 um below the first HVI band, whose
+       bottom was at -0.39 um. At the outer edge of a row array, neighbouring tap cells left
+       30 nm notches under hvi.2a (0.7 um).
+     - High
+     - The bottom of the HVI band is at -0.42 um.
+     - The abutment item.
+   * - 13
+     - HVNTM and HVI derived by Magic crossed the cell edge.
+     - With diffusion 0.15 um from the cell edge (half of diff/tap.15a), the HVNTM and HVI that
+       Magic grows by 0.185 um around it crossed the cell edge by 0.035 um.
+     - Medium
+     - Diffusion keeps at least 0.185 um from each cell edge.
+     - tests/test_template.py (generator drawings), and the GDS bounding box, which matches the
+       cell in x.
+   * - 14
+     - A tap cell one site wide can't end a row.
+     - At the end of a row, a tap cell one site wide cannot keep 0.33 um of n-well around its
+       n-tap (diff/tap.19).
+     - High
+     - ne_tapvpwrvgnd_1 is two sites wide.
+     - The drc item.
+   * - 15
+     - The tap cell can't have well pins.
+     - The tap cell ties its wells inside, as the kit's tap cells do. A VPB or VNB pin would be
+       shorted to a rail in the layout and left open in the schematic.
+     - High
+     - ne_tapvpwrvgnd_1 has only the VPWR and VGND pins. Every other row cell has all four
+       supply pins.
+     - The lvs item.
+   * - 16
+     - The data pins of the multiplexers feed transmission gates directly.
+     - An ne_inv_1 drives A1 of ne_mux2_1 and S rises. The driver of A1 charges the internal
+       node through the gate, and 5 kOhm with 10 fF, for example, adds about 35 ps to S to X.
+       While the select inverter switches, both gates conduct and join the A0 and A1 nets.
+       Benches and the characteriser drive the pins from ideal ramps, so the Liberty is
+       optimistic.
+     - High
+     - An inverter sits between each data pin and its transmission gate, and the output stage
+       is chosen to restore the polarity. The input inverters form a width group of their own.
+     - Not built yet. ne_mux2_1 comes with step 6 and ne_mux4_1 with step 10. Listed in
+       signoff/pending as library:review:mux_data_inputs, and the rule stands in doc/cells.rst.
+   * - 17
+     - ``abc`` can't map the block.
+     - No cell has a two-input AND, OR, NAND or NOR function. The four-source selector needs
+       S1 AND NOT S0 as the enable of one driver. ``abc`` finds no cell to match its AND nodes,
+       and mapping fails.
+     - High
+     - A techmap maps $_MUX_, $_NOT_, $_AND_ and $_OR_ onto the multiplexers and inverters,
+       with constants on spare multiplexer inputs. ``hilomap`` runs after it, so that ne_conb_1
+       drives those constants. ``abc`` is not used.
+     - Not built yet. The block comes with step 7. Listed in signoff/pending as
+       library:review:block_mapping, and the rule stands in doc/cells.rst.
+
+Rows 1 to 10 come from the review of the architecture, before any part was built, and rows 11
+to 15 from building the template and its first four cells. Rows 16 and 17 come from a second
+reading of the plan. Their cases were worked by hand from the plan and not simulated, because
+the multiplexers and the block do not exist yet.
