@@ -7,4 +7,6 @@ SITES = 1
 
 
 def draw():
-    return parts.new_cell(NAME, SITES)
+    cell = parts.new_cell(NAME, SITES)
+    cell.lef_class = "CORE SPACER"
+    return cell

@@ -10,6 +10,7 @@ SITES = 2
 
 def draw():
     cell = parts.new_cell(NAME, SITES, substrate_label=False)
+    cell.lef_class = "CORE WELLTAP"
     left = (cell.width - t.TAP_WIDTH) // 2
     half = t.TAP_HALF_HEIGHT
     licon = t.rule("licon.1")

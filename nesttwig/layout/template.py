@@ -103,7 +103,7 @@ def cif(name):
 HEIGHT = 4070
 SITE = 480
 RAIL_WIDTH = 480
-LI_RAIL_HALF = rule("li.1") // 2 + 0           # li1 rail 0.17 um wide, centred on the rail line
+LI_RAIL_HALF = rule("li.1") // 2               # li1 rail 0.17 um wide, centred on the rail line
 MET1_PITCH = 370
 MET1_OFFSET = 185
 LI1_PITCH = 480
