@@ -149,8 +149,8 @@ Later work that changes the design gets the same review, and its findings are ad
        Magic grows by 0.185 um around it crossed the cell edge by 0.035 um.
      - Medium
      - Diffusion keeps at least 0.185 um from each cell edge.
-     - tests/test_template.py (generator drawings), and the GDS bounding box, which matches the
-       cell in x.
+     - tests/test_template.py, whose drawing tests hold every diffusion box at least 0.185 um
+       from both cell edges.
    * - 14
      - A tap cell one site wide can't end a row.
      - At the end of a row, a tap cell one site wide cannot keep 0.33 um of n-well around its

@@ -19,11 +19,9 @@ KLAYOUT_DECK = "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
 VALUE_FIELD = {
     "width": 2,
     "area": 2,
-    "cifwidth": 2,
     "spacing": 3,
     "surround": 3,
     "overhang": 3,
-    "extend": 3,
     "cifspacing": 3,
     "edge4way": 3,
 }
