@@ -7,13 +7,14 @@ PY       := $(VENV)/bin/python
 BUILD    := build
 
 CELLS    := ne_tapvpwrvgnd_1 ne_fill_1 ne_conb_1 ne_inv_1
+WORKERS  ?= 2
 
 # run a recipe line and print its wall time, for the budget table in doc/budgets.rst
 timed = start=$$(date +%s); $(1); status=$$?; echo "time $@: $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup cells views pytest signoff test clean
+.PHONY: all setup cells extract char views pytest signoff test clean
 
-all: cells
+all: char
 
 setup: $(VENV)/.installed
 
@@ -24,15 +25,26 @@ $(VENV)/.installed: pyproject.toml
 cells: setup
 	@$(call timed,$(PY) -m nesttwig.layout.build --build $(BUILD) $(CELLS))
 
-# copy the built LEF into lef/ for committing; signoff's rebuilt check holds the two equal
-views: cells
-	mkdir -p lef
+# netlists with parasitics, the ones that signoff simulates
+extract: cells
+	@$(call timed,signoff extract signoff/ne.toml $(CELLS))
+
+# Liberty at both corners, Verilog with specify blocks, datasheets
+char: extract
+	@$(call timed,$(PY) -m nesttwig.char --build $(BUILD) --workers $(WORKERS) $(CELLS))
+
+# copy the built views into the tree for committing; signoff's rebuilt check holds the two equal
+views: char
+	mkdir -p lef lib verilog doc/datasheets
 	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/verilog/*.v verilog/
+	cp $(BUILD)/datasheets/*.md doc/datasheets/
 
 pytest: setup
 	@$(call timed,$(PY) -m pytest -q)
 
-signoff: cells
+signoff: char
 	@$(call timed,signoff run signoff/ne.toml)
 
 test: pytest signoff

@@ -75,11 +75,14 @@ Later work that changes the design gets the same review, and its findings are ad
        3.3 V for tens of microseconds, so the measure never fires. The arc is then missing and
        the liberty and arcs items fail.
      - High
-     - Enable arcs start with the output at the other rail. Disable arcs use a stated pull and
-       threshold, the same as the arc decks of signoff.
-     - Not built yet. The characteriser comes with step 2, the next issue. A characteriser test
-       must fail a disable measure that has no pull, and the liberty and arcs items must pass the
-       TE_B arcs at both corners.
+     - Enable arcs start with the output at the other rail, as in signoff's arc decks. Disable
+       arcs use a stated pull of 50 kOhm to the other rail and a threshold of 10 % of the swing
+       (doc/characterisation.rst). signoff's arcs check does not simulate disable arcs, so there
+       is no deck of its own to match.
+     - tests/test_char_sim.py: a disable run with no pull fails, and enable and disable delays
+       of an ideal-switch buffer match hand calculations. The liberty and arcs items on the TE_B
+       arcs wait for ne_ebufn_2 (step 6); until then a schematic three-state inverter in
+       tests/cases carries the three-state arcs through the characteriser.
    * - 7
      - The characterisation budget did not close on two cores.
      - 85 side-state arcs at 49 grid points make 4,165 transients a corner, and parsing the
@@ -88,11 +91,12 @@ Later work that changes the design gets the same review, and its findings are ad
        40 GB. The two-core budget summed to 62 min before any install time.
      - High
      - One ngspice process per cell and corner steps through the grid with ``alter``. The time
-       step is capped at 20 ps, and the full grid is swept only for the slowest side state. The
-       budget has an install line, and every CI step prints its wall time.
-     - Not built yet. The characteriser comes with step 2, the next issue. A test compares the
-       20 ps step with a 1 ps run at the reference point. The CI step times on two cores
-       (taskset -c 0,1) are measured and kept in doc/budgets.rst.
+       step is capped at 20 ps (5 ps since row 18), and the full grid is swept only for the
+       slowest side state. The budget has an install line, and every CI step prints its wall
+       time.
+     - tests/test_char_sim.py compares the capped step with a 1 ps run at the reference point.
+       The CI step times on two cores (taskset -c 0,1) are kept in doc/budgets.rst, and the
+       characterisation time at 1, 2 and 8 workers in doc/char_benchmark.rst.
    * - 8
      - One bad candidate stalled a whole generation.
      - Differential evolution proposes a width of 0.38 um. Every g5v0d10v5 model bin starts at
@@ -189,8 +193,20 @@ Later work that changes the design gets the same review, and its findings are ad
        drives those constants. ``abc`` is not used.
      - Not built yet. The block comes with step 7. Listed in signoff/pending as
        library:review:block_mapping, and the rule stands in doc/cells.rst.
+   * - 18
+     - A 20 ps cap on the time step cuts fast edges short.
+     - An ideal-switch inverter with 5 kOhm into 15 fF (an RC of 75 ps) gives a 20-80 % time
+       of 102.3 ps at a 20 ps cap, against 104.0 ps by hand and from a 1 ps run. Across the
+       ne_inv_1 tables the 20 ps cap lies up to 1.5 % (2.2 ps) from 1 ps runs, at the light
+       loads, which spends a third of the arcs check's bound.
+     - Medium
+     - The cap is 5 ps. The tables then lie within 0.9 % (0.4 ps) of 1 ps runs, and a session
+       of ne_inv_1 takes 10 s instead of 6 s.
+     - tests/test_char_sim.py: the hand calculation on the switch inverter, and the cap against
+       a 1 ps run at the reference point.
 
 Rows 1 to 10 come from the review of the architecture, before any part was built, and rows 11
 to 15 from building the template and its first four cells. Rows 16 and 17 come from a second
 reading of the plan. Their cases were worked by hand from the plan and not simulated, because
-the multiplexers and the block do not exist yet.
+the multiplexers and the block do not exist yet. Row 18 comes from building the characteriser,
+and its figures from the runs that its tests repeat.

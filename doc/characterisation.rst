@@ -1,0 +1,117 @@
+Characterisation
+================
+
+nesttwig.char writes our Liberty from ngspice runs on the netlist that ``signoff extract`` writes
+for each cell (build/extracted/CELL.spice), with the kit's combined models
+(libs.tech/combined/sky130.lib.spice). signoff's arcs check simulates that same netlist with the
+same models, so the two should agree to well under its 5 % bound. The cell's function comes from
+its hand-written Verilog in cells/NAME, and the arcs and their side states are enumerated from it.
+
+``make char`` runs it after ``make extract``, and ``make views`` copies the results into the tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Built
+     - Committed
+   * - Liberty, one library for each corner
+     - build/lib/ne_CORNER.lib
+     - lib/
+   * - Verilog with a specify block
+     - build/verilog/NAME.v
+     - verilog/
+   * - Datasheet
+     - build/datasheets/NAME.md
+     - doc/datasheets/
+
+signoff's rebuilt check holds each committed view equal to the one just built.
+
+Definitions
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Definition
+   * - Delay
+     - 50 % of the input swing to 50 % of the output swing
+   * - Transition
+     - 20 % to 80 %, slew derate 1.0
+   * - Input waveform
+     - a straight ramp, so a 20-80 % transition of t lasts t / 0.6 from rail to rail
+   * - Internal energy
+     - charge from VPWR and VPB times VDD, less their standing current, less the load's C V^2
+       where the output rises; written as rise_power and fall_power of the output
+   * - Pin capacitance
+     - charge from the input's source over the swing, for a rising and a falling edge at 200 ps
+       and the lightest load, averaged over up to eight side states
+   * - Three-state output capacitance
+     - the output disabled and driven rail to rail through 100 Ohm, charge over swing
+   * - Leakage
+     - the power of every source at the DC operating point, for each input state
+   * - Enable arc
+     - the output is held at the other rail through 1 kOhm until 100 ps before the input edge,
+       then released, so that it starts from the far rail
+   * - Disable arc
+     - the output is pulled towards the other rail through 50 kOhm for the whole run, and the
+       delay ends where it has moved 10 % of the swing from the level it had at the input edge
+
+The disable measure needs its pull. With no pull the output holds its charge for tens of
+microseconds and the measure never fires, which the characteriser reports as an error rather
+than a number. signoff's arcs check simulates enable arcs from the other rail, as we do, but it
+does not simulate disable arcs, so the pull and threshold above are ours alone. The disable
+measure is held to a hand calculation on an ideal-switch buffer in tests/test_char_sim.py.
+
+Side states and the grid
+------------------------
+
+A table entry is the delay of the slowest side state. Every side state of an arc and edge is
+simulated at the reference point and at the four corners of the grid, and the states that were
+slowest at any of those five points are swept over the whole grid. Each entry then takes the
+slowest of them at that point, and the transition and energy of that same state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Points
+   * - Input transition (ns)
+     - 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1.0, 1.5
+   * - Load per unit of drive (fF)
+     - 1, 3, 5, 10, 15, 25, 45, 80
+
+The reference point, 200 ps and 15 fF per unit of drive, lies on the grid, so the datasheets
+and the specify blocks read simulated values there. The characteriser also simulates the point
+halfway between each pair of neighbours on both axes and reports how far the tables'
+interpolation lies from it, as a share of signoff's bound (5 % or 2 ps), and ``make char``
+fails where a share passes 100 %. In the run of ``make views`` that wrote the committed
+libraries of the four first cells, the worst share was 69 % (ne_inv_1 at ss_100C_3v00, fall
+transition), so the grid needs no extra points yet.
+
+Sessions and time step
+----------------------
+
+Each cell and corner gets one ngspice session in pipe mode, in its own folder under
+build/char/NAME/CORNER. The session parses the models once (about 4.5 s) and then takes each
+run as ``alter`` lines, a ``tran`` and a ``wrdata``; the measurements are made in Python on the
+written waveforms. A pool of workers, two by default (``make char WORKERS=8``), shares the
+sessions. Every session runs ngspice on one thread.
+
+The time step is capped at 5 ps. The plan's 20 ps cap gave a 20-80 % time 1.6 % short on an RC
+of 75 ps, and up to 1.5 % (2.2 ps) across the ne_inv_1 tables at their light loads, against
+runs capped at 1 ps. At 5 ps the tables lie within 0.9 % (0.4 ps) of the 1 ps runs, and a
+session of ne_inv_1 takes 10 s instead of 6 s. tests/test_char_sim.py compares the cap with a
+1 ps run at the reference point. doc/char_benchmark.rst holds the time of each cell at 1, 2 and
+8 workers.
+
+Checks of our own
+-----------------
+
+signoff's liberty and arcs checks judge the libraries against fresh ngspice runs. Our tests
+cover what they do not: each measurement against a hand calculation on synthetic waveforms
+(tests/test_char_measure.py) and on cells of ideal switches in ngspice, the disable arc, the
+slowest-state choice with the slow state first and last, the specify blocks against Liberty at
+the reference point, and netlists, models and runs that must fail (tests/test_char_logic.py,
+tests/test_char_sim.py).

@@ -1,0 +1,246 @@
+"""Cell functions, arcs, the slowest side state, Liberty reading and the committed views, without ngspice."""
+
+import re
+
+import pytest
+
+from nesttwig.char import __main__ as char_main, characterise as ch, datasheet, liberty, specify, verilog
+from nesttwig.char.arcs import find_arcs, slowest
+from conftest import ROOT, near
+
+MODULE = """module {name} (
+    input  wire A0,
+    input  wire A1,
+    input  wire S,
+    output wire X,
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB
+);
+    assign X = {expression};
+endmodule
+"""
+
+
+def model(tmp_path, expression, name="mux"):
+    path = tmp_path / f"{name}.v"
+    path.write_text(MODULE.format(name=name, expression=expression))
+    return verilog.read(path)
+
+
+# functions
+
+def test_cells_read_from_their_models():
+    inverter = verilog.read(ROOT / "cells/ne_inv_1/ne_inv_1.v")
+    assert (inverter.inputs, [output.name for output in inverter.outputs]) == (["A"], ["Y"])
+    assert [inverter.value("Y", {"A": level}) for level in (0, 1)] == [1, 0]
+    tie = verilog.read(ROOT / "cells/ne_conb_1/ne_conb_1.v")
+    assert [verilog.liberty_text(output.function) for output in tie.outputs] == ["1", "0"]
+    assert verilog.read(ROOT / "cells/ne_tapvpwrvgnd_1/ne_tapvpwrvgnd_1.v").supplies == ["VPWR", "VGND"]
+
+
+def test_multiplexer_function_in_liberty_form(tmp_path):
+    mux = model(tmp_path, "S ? A1 : A0")
+    text = verilog.liberty_text(mux.output("X").function)
+    assert text == "(S&A1) | (!S&A0)"
+    for levels in mux.states():
+        assert mux.value("X", levels) == (levels["A1"] if levels["S"] else levels["A0"])
+
+
+@pytest.mark.parametrize("expression, function, off", [("S ? 1'bz : A0", "A0", "S"), ("S ? A1 : 1'bz", "A1", "!S")])
+def test_three_state_split(tmp_path, expression, function, off):
+    output = model(tmp_path, expression).output("X")
+    assert (verilog.liberty_text(output.function), verilog.liberty_text(output.three_state)) == (function, off)
+
+
+@pytest.mark.parametrize("expression, message", [
+    ("A0 & ", "expected a term"),
+    ("A0 $ A1", "cannot read"),
+    ("A0 & B", "no inputs"),
+    ("(A0 | A1", "expected \\)"),
+])
+def test_garbled_expressions_fail(tmp_path, expression, message):
+    with pytest.raises(verilog.FunctionError, match=message):
+        model(tmp_path, expression)
+
+
+def test_garbled_models_fail(tmp_path):
+    with pytest.raises(verilog.FunctionError, match="no Verilog model"):
+        verilog.read(tmp_path / "none.v")
+    path = tmp_path / "twice.v"
+    path.write_text(MODULE.format(name="twice", expression="A0;\n    assign X = A1"))
+    with pytest.raises(verilog.FunctionError, match="assigned twice"):
+        verilog.read(path)
+    path.write_text(MODULE.format(name="none", expression="A0").replace("assign X = A0;", ""))
+    with pytest.raises(verilog.FunctionError, match="has no assign"):
+        verilog.read(path)
+    path.write_text(MODULE.format(name="inout", expression="A0").replace("input  wire S", "inout  wire S"))
+    with pytest.raises(verilog.FunctionError, match="inout that is no supply"):
+        verilog.read(path)
+
+
+# arcs
+
+def test_inverter_has_one_negative_arc():
+    (arc,) = find_arcs(verilog.read(ROOT / "cells/ne_inv_1/ne_inv_1.v"))
+    assert (arc.related, arc.pin, arc.kind, arc.sense) == ("A", "Y", "combinational", "negative_unate")
+    assert [case.after for case in arc.cases_for(1)] == [1]
+
+
+def test_multiplexer_arcs_and_side_states(tmp_path):
+    arcs = {arc.related: arc for arc in find_arcs(model(tmp_path, "S ? A1 : A0"))}
+    assert {name: arc.sense for name, arc in arcs.items()} == {"A0": "positive_unate", "A1": "positive_unate", "S": "non_unate"}
+    assert [case.side for case in arcs["A0"].cases_for(1)] == [(("A1", 0), ("S", 0)), (("A1", 1), ("S", 0))]
+    # S falls X when it rises with A0=1 A1=0, and when it falls with A0=0 A1=1
+    assert sorted((case.start, case.side) for case in arcs["S"].cases_for(0)) == [
+        (0, (("A0", 1), ("A1", 0))), (1, (("A0", 0), ("A1", 1)))]
+
+
+def test_three_state_arc_edges(tmp_path):
+    arcs = {arc.kind: arc for arc in find_arcs(model(tmp_path, "S ? A1 : 1'bz")) if arc.related == "S"}
+    disable = arcs["three_state_disable"]
+    # Liberty's disable rise table is the output leaving 0; A0 is free, so two states each.
+    assert [case.before for case in disable.cases_for(1)] == [0, 0]
+    assert [case.after for case in arcs["three_state_enable"].cases_for(1)] == [1, 1]
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_slowest_in_both_orders(order):
+    delays = {"slow": 2.0, "fast": 1.0}
+    assert slowest({name: delays[name] for name in order}) == "slow"
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(ValueError):
+        slowest({})
+
+
+class Scripted(ch.Characteriser):
+    """Delays set by hand for each side state, with no ngspice."""
+
+    def __init__(self, logic, delays):
+        self.logic, self.delays = logic, delays
+        self.grid = ch.Grid((1.0, 2.0, 3.0), (10.0, 20.0, 30.0), (2.0, 20.0))
+
+    def measure_arc(self, arc, case, slew, load):
+        delay = self.delays(case, slew, load)
+        return {"delay": delay, "transition": 2 * delay}
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_table_takes_the_slowest_side_state(tmp_path, slow_first):
+    mux = model(tmp_path, "S ? A1 : A0")
+    arc = next(arc for arc in find_arcs(mux) if arc.related == "A0")
+    slow = next(case for case in arc.cases if dict(case.side)["A1"] == (0 if slow_first else 1))
+    scripted = Scripted(mux, lambda case, slew, load: slew + load + (5.0 if case == slow else 0.0))
+    entry = scripted.characterise_arc(arc)
+    for edge in ("rise", "fall"):
+        assert entry["tables"][f"cell_{edge}"] == [[slew + load + (5.0 if slow.after == (edge == "rise") else 0.0)
+                                                    for load in (10.0, 20.0, 30.0)] for slew in (1.0, 2.0, 3.0)]
+
+
+def test_states_slowest_at_any_probe_point_are_swept(tmp_path):
+    mux = model(tmp_path, "S ? A1 : A0")
+    arc = next(arc for arc in find_arcs(mux) if arc.related == "A0")
+    first, second = arc.cases_for(1)
+
+    # first is slower at light loads, second at heavy ones
+    def delays(case, slew, load):
+        return load * (1.0 if case == first else 2.0) + (25.0 if case == first else 0.0)
+
+    entry = Scripted(mux, delays).characterise_arc(arc)
+    assert entry["chosen"]["rise"] == [first.label("A0"), second.label("A0")]
+    assert entry["tables"]["cell_rise"][0] == [35.0, 45.0, 60.0]
+
+
+# Liberty
+
+def test_table_interpolation_by_hand(tmp_path):
+    path = tmp_path / "small.lib"
+    path.write_text('library ("small") {\n cell ("c") {\n  pin ("Y") {\n   timing () {\n'
+                    '    cell_rise ("t") {\n     index_1 ("0.1, 0.3") ;\n     index_2 ("0.01, 0.03") ;\n'
+                    '     values ("1, 2", \\\n "3, 5") ;\n    }\n   }\n  }\n }\n}\n')
+    table = liberty.read(path).first("cell", "c").first("pin", "Y").first("timing").first("cell_rise")
+    assert table.at(0.2, 0.02) == near((1 + 2 + 3 + 5) / 4)
+    assert table.at(0.3, 0.01) == near(3.0)
+    assert table.at(0.1, 0.03) == near(2.0)
+    assert table.at(0.5, 0.01) == near(5.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no library group"),
+    ('library ("x") {\n cell ("c") {\n', "not closed"),
+    ('library ("x") {\n area : 1 ;\n}\n}\n', "text after"),
+])
+def test_garbled_liberty_fails(tmp_path, text, message):
+    path = tmp_path / "bad.lib"
+    path.write_text(text)
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.read(path)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="no Liberty"):
+        liberty.read(tmp_path / "none.lib")
+
+
+def test_unequal_table_fails(tmp_path):
+    path = tmp_path / "short.lib"
+    path.write_text('library ("x") {\n t () {\n index_1 ("1, 2") ;\n index_2 ("1, 2") ;\n values ("1, 2, 3") ;\n }\n}\n')
+    with pytest.raises(liberty.LibertyError, match="3 values for 2 by 2"):
+        liberty.read(path).first("t").values()
+
+
+# committed views
+
+def test_specify_delays_are_liberty_at_the_reference_point():
+    library = liberty.read(ROOT / "lib/ne_tt_025C_3v30.lib")
+    text = (ROOT / "verilog/ne_inv_1.v").read_text()
+    found = re.findall(r"\((\w+) => (\w+)\) = \(([^)]*)\);", text)
+    assert found
+    timing = library.first("cell", "ne_inv_1").first("pin", "Y").first("timing")
+    point = (ch.REFERENCE_SLEW, ch.REFERENCE_LOAD * 1e-3)
+    rise, fall = (float(value) for value in found[0][2].split(","))
+    assert rise == pytest.approx(timing.first("cell_rise").at(*point), abs=0.0006)
+    assert fall == pytest.approx(timing.first("cell_fall").at(*point), abs=0.0006)
+
+
+def test_view_refuses_a_model_with_specify(tmp_path):
+    path = tmp_path / "timed.v"
+    path.write_text(MODULE.format(name="timed", expression="A0").replace("endmodule", "specify\nendspecify\nendmodule"))
+    with pytest.raises(specify.SpecifyError, match="already holds"):
+        specify.view(path, None, "lib", "a test")
+
+
+def test_datasheet_mismatch_is_symmetric_and_relative():
+    assert datasheet.mismatch(110.0, 90.0) == near(20.0)
+    assert datasheet.mismatch(90.0, 110.0) == near(20.0)
+
+
+def test_datasheet_figures_are_liberty_at_the_reference_point():
+    library = liberty.read(ROOT / "lib/ne_ss_100C_3v00.lib")
+    timing = library.first("cell", "ne_inv_1").first("pin", "Y").first("timing")
+    point = (ch.REFERENCE_SLEW, ch.REFERENCE_LOAD * 1e-3)
+    rise, fall = (1000 * timing.first(name).at(*point) for name in ("cell_rise", "cell_fall"))
+    row = next(line for line in (ROOT / "doc/datasheets/ne_inv_1.md").read_text().split("\n")
+               if line.startswith("| A to Y | ss_100C_3v00 |"))
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert float(cells[2]) == pytest.approx(rise, abs=0.06)
+    assert float(cells[3]) == pytest.approx(fall, abs=0.06)
+    assert float(cells[4]) == pytest.approx(datasheet.mismatch(rise, fall), abs=0.06)
+
+
+# the grid between its points
+
+def between(share, other=0.5):
+    arc = {"related": "A", "pin": "Y", "between": {"rise": {"delay": {"share_of_allowed": share},
+                                                             "transition": {"share_of_allowed": other}}}}
+    return {("ne_inv_1", "tt_025C_3v30"): ch.Result("ne_inv_1", "tt_025C_3v30", 3.3, 25, None, arcs=[arc]),
+            ("ne_fill_1", "tt_025C_3v30"): None}
+
+
+@pytest.mark.parametrize("share, other, misses", [(1.0, 0.5, 0), (1.0001, 0.5, 1), (0.5, 1.0001, 1), (1.2, 1.3, 2)])
+def test_between_points_bound(share, other, misses):
+    lines, missed = char_main.between_report(between(share, other))
+    assert len(lines) == 2 and len(missed) == misses

@@ -1,0 +1,236 @@
+"""The characteriser in ngspice, against hand calculations on ideal-switch cells and a second run."""
+
+import math
+import re
+
+import pytest
+
+from nesttwig.char import characterise as ch, liberty, specify, verilog
+from nesttwig.char.measure import MeasureError
+from nesttwig.char.spice import STEP_CAP, Bench, Session, SpiceError, read_corners
+from conftest import CASES, ROOT, near
+
+TT = read_corners(ROOT / "signoff/ne.limits.toml")[0]
+VDD = TT.vdd
+PS, FF = 1e-12, 1e-15
+GRID = ch.Grid((20 * PS, 40 * PS), (10 * FF, 20 * FF), (20 * PS, 10 * FF))
+
+
+def characterise(name, folder, grid=GRID, **attributes):
+    logic = verilog.read(CASES / f"{name}.v")
+    characteriser = ch.Characteriser(logic, CASES / f"{name}.spice", TT, folder, grid=grid)
+    for key, value in attributes.items():
+        setattr(characteriser, key, value)
+    return logic, characteriser.characterise()
+
+
+def table(result, related, kind, name):
+    arc = next(arc for arc in result.arcs if (arc["related"], arc["kind"]) == (related, kind))
+    return arc["tables"][name]
+
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory):
+    return characterise("switch_inv", tmp_path_factory.mktemp("switch_inv"))[1]
+
+
+@pytest.fixture(scope="module")
+def buffer(tmp_path_factory):
+    return characterise("switch_ebuf", tmp_path_factory.mktemp("switch_ebuf"))
+
+
+# ideal-switch inverter: pull-up 10 kOhm, pull-down 5 kOhm, 5 fF inside on Y, 3 fF on A
+
+def test_delay_is_ln2_rc_for_each_edge(inverter):
+    # The switch flips at the input's 50 % point, so the delay is the RC's alone.
+    for name, ohms in (("cell_rise", 10e3), ("cell_fall", 5e3)):
+        for column, load in enumerate(GRID.loads):
+            assert table(inverter, "A", "combinational", name)[0][column] == near(math.log(2) * ohms * (load + 5 * FF), rel=0.01)
+
+
+def test_transition_is_ln4_rc_for_each_edge(inverter):
+    for name, ohms in (("rise_transition", 10e3), ("fall_transition", 5e3)):
+        for column, load in enumerate(GRID.loads):
+            assert table(inverter, "A", "combinational", name)[0][column] == near(math.log(4) * ohms * (load + 5 * FF), rel=0.01)
+
+
+def test_internal_energy_is_the_inner_capacitor_on_the_rising_edge(inverter):
+    rise = table(inverter, "A", "combinational", "rise_energy")
+    fall = table(inverter, "A", "combinational", "fall_energy")
+    assert rise[0][0] == near(5 * FF * VDD ** 2, rel=0.02)
+    assert abs(fall[0][0]) < 0.02 * 5 * FF * VDD ** 2
+
+
+def test_input_capacitance_is_charge_over_swing(inverter):
+    assert inverter.capacitance["A"]["rise"] == near(3 * FF, rel=0.01)
+    assert inverter.capacitance["A"]["fall"] == near(3 * FF, rel=0.01)
+
+
+def test_leakage_is_the_resistor_from_vpwr(inverter):
+    for state in inverter.leakage:
+        assert state["watts"] == near(VDD ** 2 / 1e6, rel=0.01)
+    assert sorted(state["when"] for state in inverter.leakage) == ["!A", "A"]
+
+
+def test_only_the_slowest_points_of_a_single_state_arc_are_run(inverter):
+    arc = inverter.arcs[0]
+    assert arc["chosen"] == {"fall": ["A=0->1"], "rise": ["A=1->0"]}
+    # four grid points for each edge, and a rising and a falling edge for the capacitance
+    assert inverter.runs == 2 * 4 + 2
+
+
+# ideal-switch three-state buffer: 10 kOhm each way, 2 fF inside on Z
+
+def test_enable_arc_starts_at_the_other_rail(buffer):
+    logic, result = buffer
+    for name in ("cell_rise", "cell_fall"):
+        for column, load in enumerate(GRID.loads):
+            assert table(result, "TE", "three_state_enable", name)[0][column] == near(math.log(2) * 10e3 * (load + 2 * FF), rel=0.01)
+
+
+def test_disable_arc_follows_the_stated_pull(buffer):
+    # The driven level sits on the divider of 10 kOhm and the pull; after the edge the pull alone
+    # moves Z, and the measure is taken a tenth of the swing from that level.
+    _, result = buffer
+    pull = ch.DISABLE_PULL_OHMS
+    level = VDD * pull / (pull + 10e3)
+    for column, load in enumerate(GRID.loads):
+        expected = pull * (load + 2 * FF) * math.log(level / (level - ch.DISABLE_THRESHOLD * VDD))
+        for name in ("cell_rise", "cell_fall"):
+            assert table(result, "TE", "three_state_disable", name)[0][column] == near(expected, rel=0.02)
+
+
+def test_three_state_arcs_and_senses(buffer):
+    _, result = buffer
+    found = {(arc["related"], arc["kind"]): arc["sense"] for arc in result.arcs}
+    assert found == {("A", "combinational"): "positive_unate", ("TE", "three_state_enable"): "positive_unate",
+                     ("TE", "three_state_disable"): "negative_unate"}
+    disable = next(arc for arc in result.arcs if arc["kind"] == "three_state_disable")
+    assert set(disable["tables"]) == {"cell_rise", "cell_fall"}
+
+
+def test_disabled_output_capacitance(buffer):
+    _, result = buffer
+    assert result.capacitance["Z"]["rise"] == near(2 * FF, rel=0.02)
+    assert result.capacitance["Z"]["fall"] == near(2 * FF, rel=0.02)
+
+
+def test_disable_measure_with_no_pull_fails(tmp_path):
+    with pytest.raises(MeasureError, match="never"):
+        characterise("switch_ebuf", tmp_path, disable_pull_ohms=math.inf)
+
+
+def test_three_state_liberty_and_specify(buffer, tmp_path):
+    logic, result = buffer
+    path = tmp_path / "switch.lib"
+    liberty.write(path, TT, [(logic, result, 1.0)], "a test")
+    cell = liberty.read(path).first("cell", "switch_ebuf")
+    pin = cell.first("pin", "Z")
+    assert (pin.get("function"), pin.get("three_state")) == ("A", "!TE")
+    assert float(pin.get("capacitance")) == near(2e-3, rel=0.02)
+    delays = dict((related, values) for related, _, values in specify.paths(cell))
+    enable = table(result, "TE", "three_state_enable", "cell_rise")
+    disable_rise = table(result, "TE", "three_state_disable", "cell_rise")
+    disable_fall = table(result, "TE", "three_state_disable", "cell_fall")
+    # 0-1, 1-0, 0-z, z-1, 1-z, z-0, read at the library's reference point
+    point = (ch.REFERENCE_SLEW * 1e-9, ch.REFERENCE_LOAD * 1e-15)
+    assert delays["TE"][0] == near(ch.interpolate(GRID, enable, *point) * 1e9, rel=1e-4)
+    assert delays["TE"][2] == near(ch.interpolate(GRID, disable_rise, *point) * 1e9, rel=1e-4)
+    assert delays["TE"][4] == near(ch.interpolate(GRID, disable_fall, *point) * 1e9, rel=1e-4)
+
+
+# thick-oxide cells
+
+def inverter_netlist(folder):
+    """ne_inv_1's CDL as a SPICE netlist, with each device called as the kit's subcircuit."""
+    text = (ROOT / "cells/ne_inv_1/ne_inv_1.cdl").read_text()
+    path = folder / "ne_inv_1.spice"
+    path.write_text(re.sub(r"(?m)^M", "XM", text))
+    return path
+
+
+def test_step_cap_against_1ps_at_the_reference_point(tmp_path):
+    logic = verilog.read(ROOT / "cells/ne_inv_1/ne_inv_1.v")
+    netlist = inverter_netlist(tmp_path)
+    grid = ch.Grid.for_cell("ne_inv_1")
+    found = {}
+    for cap in (STEP_CAP, 1 * PS):
+        characteriser = ch.Characteriser(logic, netlist, TT, tmp_path / f"step{cap / PS:g}", grid=grid, step_cap=cap)
+        with Session(characteriser.bench, characteriser.folder, step_cap=cap) as session:
+            characteriser.session = session
+            for arc in ch.find_arcs(logic):
+                for case in arc.cases:
+                    found[cap, case.after] = characteriser.measure_arc(arc, case, *grid.reference)
+    for edge in (0, 1):
+        for quantity in ("delay", "transition"):
+            fine, coarse = found[1 * PS, edge][quantity], found[STEP_CAP, edge][quantity]
+            assert abs(coarse - fine) <= max(0.005 * fine, 0.5 * PS), (edge, quantity, coarse, fine)
+
+
+def test_thick_oxide_three_state_inverter(tmp_path):
+    logic, result = characterise("ne_tinv_schematic", tmp_path)
+    found = {(arc["related"], arc["kind"]): arc["sense"] for arc in result.arcs}
+    assert found == {("A", "combinational"): "negative_unate", ("TE", "three_state_enable"): "positive_unate",
+                     ("TE", "three_state_disable"): "negative_unate"}
+    for arc in result.arcs:
+        for values in arc["tables"].values():
+            assert all(math.isfinite(value) for row in values for value in row)
+    assert 0 < result.capacitance["Z"]["rise"] < 5 * FF
+    assert {state["when"] for state in result.leakage} == {"!A&!TE", "!A&TE", "A&!TE", "A&TE"}
+
+    # Leaving 0 and leaving 1 differ by more than a factor of two here, so a swap in the
+    # specify order shows.
+    path = tmp_path / "tinv.lib"
+    liberty.write(path, TT, [(logic, result, 1.0)], "a test")
+    cell = liberty.read(path).first("cell", "ne_tinv_schematic")
+    delays = {related: values for related, _, values in specify.paths(cell)}
+    point = (ch.REFERENCE_SLEW * 1e-9, ch.REFERENCE_LOAD * 1e-15)
+    leaving = {name: ch.interpolate(GRID, table(result, "TE", "three_state_disable", name), *point) * 1e9
+               for name in ("cell_rise", "cell_fall")}
+    assert max(leaving.values()) > 2 * min(leaving.values())
+    assert delays["TE"][2] == near(leaving["cell_rise"], rel=1e-4)
+    assert delays["TE"][4] == near(leaving["cell_fall"], rel=1e-4)
+
+
+# inputs that must fail
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no netlist"):
+        Bench("switch_inv", tmp_path / "none.spice", TT, ["A"], ["Y"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* nothing here\n", "no .subckt"),
+    (".subckt switch_inv A VGND VNB VPB VPWR Y\nrleak VPWR VGND 1meg\n", "no .ends"),
+    (".subckt switch_inv A VGND VNB VPB VPWR\n.ends\n", "lacks the pins Y"),
+    (".subckt switch_inv A B VGND VNB VPB VPWR Y\n.ends\n", "neither pins nor supplies"),
+])
+def test_garbled_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "garbled.spice"
+    path.write_text(text)
+    with pytest.raises(SpiceError, match=message):
+        Bench("switch_inv", path, TT, ["A"], ["Y"])
+
+
+def test_ngspice_error_fails(tmp_path):
+    # A device with no model in the kit stops ngspice; no figure may come out as zero.
+    path = tmp_path / "switch_inv.spice"
+    path.write_text((CASES / "switch_inv.spice").read_text().replace("cinput A VGND 3f",
+                    "xbad A A VGND VNB sky130_fd_pr__nfet_nokit w=1 l=0.5"))
+    logic = verilog.read(CASES / "switch_inv.v")
+    with pytest.raises(SpiceError):
+        ch.Characteriser(logic, path, TT, tmp_path / "run", grid=GRID).characterise()
+
+
+def test_missing_models_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    bench = Bench("switch_inv", CASES / "switch_inv.spice", TT, ["A"], ["Y"])
+    with pytest.raises(SpiceError, match="no combined model library"):
+        bench.deck()
+
+
+def test_unknown_corner_file_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\n')
+    with pytest.raises(SpiceError, match="cannot read the corners"):
+        read_corners(path)
