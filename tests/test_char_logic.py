@@ -244,3 +244,12 @@ def between(share, other=0.5):
 def test_between_points_bound(share, other, misses):
     lines, missed = char_main.between_report(between(share, other))
     assert len(lines) == 2 and len(missed) == misses
+
+
+def test_characteriser_interpolation_by_hand():
+    grid = ch.Grid((1.0, 3.0), (10.0, 30.0), (1.0, 10.0))
+    values = [[1.0, 2.0], [3.0, 5.0]]
+    assert ch.interpolate(grid, values, 2.0, 20.0) == near(11 / 4)
+    assert ch.interpolate(grid, values, 3.0, 10.0) == near(3.0)
+    assert ch.interpolate(grid, values, 1.0, 30.0) == near(2.0)
+    assert ch.interpolate(grid, values, 5.0, 10.0) == near(5.0)
