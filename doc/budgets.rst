@@ -3,8 +3,8 @@ Budgets
 
 CI must end within 60 minutes on a machine of two cores. .ci/run prints the wall time of each
 step, and this table holds the figures of one run on two cores. The run was `bash .ci/run` on a
-clean clone of commit 640438f, under
-`taskset -c 0,1` with an empty HOME, on 2026-12-19 (AMD EPYC, two of its cores).
+clean clone of commit 640438f, under `taskset -c 0,1` with an empty HOME, on 2026-12-19 (AMD
+EPYC, two of its cores).
 
 .. list-table::
    :header-rows: 1
