@@ -46,17 +46,22 @@ Definitions
        where the output rises; written as rise_power and fall_power of the output
    * - Pin capacitance
      - charge from the input's source over the swing, for a rising and a falling edge at 200 ps
-       and the lightest load, averaged over up to eight side states
+       and the lightest load, averaged over up to eight side states; an output that the edge
+       enables starts at the other rail, and one that it disables keeps its charge
    * - Three-state output capacitance
      - the output disabled and driven rail to rail through 100 Ohm, charge over swing
    * - Leakage
-     - the power of every source at the DC operating point, for each input state
+     - the power of every source at the DC operating point, for each input state, with every
+       pull off and gmin at 1e-15 S (the default 1e-12 S alone would add 10.9 pW at 3.3 V)
    * - Enable arc
      - the output is held at the other rail through 1 kOhm until 100 ps before the input edge,
        then released, so that it starts from the far rail
    * - Disable arc
      - the output is pulled towards the other rail through 50 kOhm for the whole run, and the
        delay ends where it has moved 10 % of the swing from the level it had at the input edge
+
+A disable arc has delay tables only. Its transitions are a scalar zero, as in the kit's
+libraries, because the edge of a released net belongs to the driver that takes it over.
 
 The disable measure needs its pull. With no pull the output holds its charge for tens of
 microseconds and the measure never fires, which the characteriser reports as an error rather
@@ -89,6 +94,23 @@ interpolation lies from it, as a share of signoff's bound (5 % or 2 ps), and ``m
 fails where a share passes 100 %. In the run of ``make views`` that wrote the committed
 libraries of the four first cells, the worst share was 69 % (ne_inv_1 at ss_100C_3v00, fall
 transition), so the grid needs no extra points yet.
+
+A three-state study
+-------------------
+
+No three-state cell has a layout yet, so studies/three_state.sh characterises the schematic
+three-state inverter of tests/cases at both corners and has signoff judge it with
+``signoff run --only logic,liberty,arcs`` in a configuration of kind models that the script
+writes. Its first run found two faults, which are mended: the disable arcs lacked the
+transition groups that OpenSTA asks for, and the leakage of the enabled states read a pull left
+on by an earlier run (design review row 19). In the script's run on the commit that added it,
+logic, liberty and arcs pass for that cell (56 arcs items), including its enable arcs timed
+from the other rail.
+
+The study also shows that the enable arcs bend between the grid's light-load points (design
+review row 20). Halfway between points the tables miss signoff's bound in four places, by up to
+5.3 times (3.8 at tt_025C_3v30), so ``make char`` would fail on such a cell today. The case stands in tests/test_char_sim.py as a
+listed miss and in signoff/pending.
 
 Sessions and time step
 ----------------------

@@ -204,9 +204,35 @@ Later work that changes the design gets the same review, and its findings are ad
        of ne_inv_1 takes 10 s instead of 6 s.
      - tests/test_char_sim.py: the hand calculation on the switch inverter, and the cap against
        a 1 ps run at the reference point.
+   * - 19
+     - The leakage states saw a pull left on by the last transient.
+     - A three-state inverter drawn as a schematic, in the state A = 0, TE = 1. The runs for
+       the output's capacitance leave a stiff pull on Z, which then holds Z and carries the
+       leakage of the off stack instead of VPWR. The library gave 0.19 pW where a plain
+       operating point gives 9.44 pW, and signoff's arcs check failed the state.
+     - High
+     - Every pull is switched off before each operating point, and leakage is taken at a gmin
+       of 1e-15 S, where the default 1e-12 S alone adds gmin V^2 (10.9 pW at 3.3 V) to every
+       state.
+     - tests/test_char_sim.py: a switch buffer with 1 MOhm from Z to VGND leaks V^2 / R only
+       in the state that drives Z high.
+   * - 20
+     - Enable arcs bend between the grid's light-load points.
+     - The same three-state inverter at tt_025C_3v30: between 1 and 3 fF the enabled output
+       first shares charge with the node inside the stack and then pulls up, so its 20-80 %
+       time falls and rises again with load. Halfway between grid points the tables miss
+       signoff's bound (5 % or 2 ps) by up to 3.8 times (5.3 times at ss_100C_3v00), and an
+       extra point at 2 fF still leaves misses of 3.3 times.
+     - Medium
+     - None yet. ``make char`` fails on such a miss, so the three-state cells will need denser
+       load points there when they are built.
+     - tests/test_char_sim.py holds the case as a listed miss, and signoff/pending lists it as
+       library:char:enable_between_points.
 
 Rows 1 to 10 come from the review of the architecture, before any part was built, and rows 11
 to 15 from building the template and its first four cells. Rows 16 and 17 come from a second
 reading of the plan. Their cases were worked by hand from the plan and not simulated, because
-the multiplexers and the block do not exist yet. Row 18 comes from building the characteriser,
-and its figures from the runs that its tests repeat.
+the multiplexers and the block do not exist yet. Rows 18 to 20 come from building the
+characteriser: row 18 from its hand-calculation tests, rows 19 and 20 from a run of
+``signoff run --only logic,liberty,arcs`` of kind models on the schematic three-state inverter
+of tests/cases, whose Liberty the characteriser wrote.

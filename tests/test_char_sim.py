@@ -234,3 +234,32 @@ def test_unknown_corner_file_fails(tmp_path):
     path.write_text('[[corner]]\nname = "tt"\n')
     with pytest.raises(SpiceError, match="cannot read the corners"):
         read_corners(path)
+
+
+def test_leakage_of_each_three_state_state(tmp_path):
+    # 1 MOhm from Z to VGND draws power only while Z is driven high. The output-capacitance runs
+    # before the leakage states leave a stiff pull on Z, which must not feed it here.
+    path = tmp_path / "switch_ebuf.spice"
+    path.write_text((CASES / "switch_ebuf.spice").read_text().replace("cinside Z VGND 2f", "cinside Z VGND 2f\nrleak Z VGND 1meg"))
+    logic = verilog.read(CASES / "switch_ebuf.v")
+    result = ch.Characteriser(logic, path, TT, tmp_path / "run", grid=GRID).characterise()
+    watts = {state["when"]: state["watts"] for state in result.leakage}
+    assert watts["A&TE"] == near(VDD ** 2 / (1e6 + 10e3), rel=0.01)
+    for when in ("!A&TE", "A&!TE", "!A&!TE"):
+        assert watts[when] < 1e-3 * watts["A&TE"]
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the enable arc bends between the light-load points of the grid "
+                   "(signoff/pending library:char:enable_between_points)")
+def test_enable_arc_between_grid_points(tmp_path):
+    # At 1 to 3 fF the enabled output first shares charge with the node inside the stack and
+    # then pulls up, so its transition falls and rises again with load.
+    logic = verilog.read(CASES / "ne_tinv_schematic.v")
+    characteriser = ch.Characteriser(logic, CASES / "ne_tinv_schematic.spice", TT, tmp_path)
+    arc = next(arc for arc in ch.find_arcs(logic) if arc.kind == "three_state_enable")
+    with Session(characteriser.bench, characteriser.folder) as session:
+        characteriser.session = session
+        entry = characteriser.characterise_arc(arc, between=True)
+    shares = {(edge, quantity): worst["share_of_allowed"] for edge, found in entry["between"].items() for quantity, worst in found.items()}
+    assert len(shares) == 4
+    assert max(shares.values()) <= 1, shares

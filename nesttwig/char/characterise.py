@@ -131,9 +131,7 @@ class Characteriser:
     def arc_pulls(self, arc, case):
         vdd = self.vdd
         if arc.kind == "three_state_enable":
-            level = (1 - case.after) * vdd
-            held = [(0, ENABLE_PULL_SIEMENS), (START - 0.1 * NS, ENABLE_PULL_SIEMENS), (START - 0.05 * NS, 0), (1, 0)]
-            return {arc.pin: (held, [(0, level), (1, level)])}
+            return {arc.pin: self.held_at((1 - case.after) * vdd)}
         if arc.kind == "three_state_disable":
             level = (1 - case.before) * vdd
             siemens = 1 / self.disable_pull_ohms
@@ -219,18 +217,31 @@ class Characteriser:
         for side in list(itertools.product((0, 1), repeat=len(others)))[:MOST_STATES]:
             for start in (0, 1):
                 levels = dict(zip(others, side)) | {pin: start}
-                waves = self.run(levels, pin, slew, load, self.float_pulls(levels))
+                waves = self.run(levels, pin, slew, load, self.float_pulls(levels, levels | {pin: 1 - start}))
                 charge = measure.charge(waves, f"v{node(pin)}", START - 0.05 * NS, waves.time[-1])
                 charges[1 - start].append(abs(charge) / self.vdd)
         return {"rise": float(np.mean(charges[1])), "fall": float(np.mean(charges[0]))}
 
-    def float_pulls(self, levels):
-        """A weak pull to ground on outputs that float in these levels, so that they have a level."""
+    def float_pulls(self, before, after):
+        """Pulls for outputs that float at either end of an input edge.
+
+        An output that the edge enables starts at the other rail, as in an enable arc, and one
+        that the edge disables keeps its charge. An output that floats at both ends is held at
+        ground through the disable pull."""
         pulls = {}
         for output in self.logic.outputs:
-            if self.logic.value(output.name, levels) == "z":
-                pulls[output.name] = ([(0, 1 / DISABLE_PULL_OHMS), (1, 1 / DISABLE_PULL_OHMS)], [(0, 0), (1, 0)])
+            first, last = (self.logic.value(output.name, levels) for levels in (before, after))
+            if first == "z" and last != "z":
+                pulls[output.name] = self.held_at((1 - last) * self.vdd)
+            elif first == "z":
+                siemens = 1 / DISABLE_PULL_OHMS
+                pulls[output.name] = ([(0, siemens), (1, siemens)], [(0, 0), (1, 0)])
         return pulls
+
+    def held_at(self, volts):
+        """A pull that holds an output at volts until just before START, then lets it go."""
+        held = [(0, ENABLE_PULL_SIEMENS), (START - 0.1 * NS, ENABLE_PULL_SIEMENS), (START - 0.05 * NS, 0), (1, 0)]
+        return held, [(0, volts), (1, volts)]
 
     def output_capacitance(self, pin):
         """A disabled three-state output, driven through a stiff pull that ramps it from rail to rail."""

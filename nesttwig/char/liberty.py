@@ -184,6 +184,12 @@ def write_timing(out, arc, grid):
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         if name in arc["tables"]:
             out.table(name, template, grid.slews, grid.loads, arc["tables"][name], NS)
+        elif arc["kind"] == "three_state_disable" and name.endswith("_transition"):
+            # A released net's edge belongs to the driver that takes it over, so the disable
+            # transition is a scalar zero, as in the kit's libraries.
+            out.open(name, quoted("scalar"))
+            out.line('values ("0") ;')
+            out.close()
     out.close()
 
 

@@ -182,8 +182,12 @@ class Session:
         return read_waves(self.folder / data, volts, currents, stop)
 
     def operating_point(self, levels):
-        """Static currents out of every source with inputs at the given volts: {source: amps}."""
+        """Static currents out of every source with inputs at the given volts: {source: amps}.
+
+        Every pull is switched off first, since a pull left on by the last transient would feed
+        the output from outside the cell."""
         commands = [f"alter @v{node(pin)}[pwl] = [ 0 {volts:g} 1 {volts:g} ]" for pin, volts in levels.items()]
+        commands += [f"alter @vgpull_{node(pin)}[pwl] = [ 0 0 1 0 ]" for pin in self.bench.outputs]
         _, currents = self.bench.probes()
         commands += ["op"] + [f"print i({name})" for name in currents] + ["destroy all"]
         lines = self.send(commands)
