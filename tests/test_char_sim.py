@@ -225,7 +225,7 @@ def test_ngspice_error_fails(tmp_path):
 def test_missing_models_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     bench = Bench("switch_inv", CASES / "switch_inv.spice", TT, ["A"], ["Y"])
-    with pytest.raises(SpiceError, match="no combined model library"):
+    with pytest.raises(SpiceError, match="no libs.tech/combined/sky130.lib.spice"):
         bench.deck()
 
 

@@ -16,7 +16,7 @@ import numpy as np
 from . import measure
 from .arcs import EDGES, find_arcs, slowest
 from .measure import MeasureError
-from .spice import Bench, Session, node
+from .spice import STEP_CAP, Bench, Session, node
 
 NS, FF = 1e-9, 1e-15
 
@@ -28,7 +28,7 @@ REFERENCE_LOAD = 15.0
 
 START = 0.4 * NS                # input edge begins
 QUIET = 0.3 * NS                # standing current is taken over this before the edge and at the end
-SETTLE = 2.0 * NS               # time after the input ramp, plus SETTLE_PER_FF for each fF of load
+SETTLE = 2.0 * NS               # after the input ramp, plus SETTLE_PER_FF a fF of load per unit of drive
 SETTLE_PER_FF = 0.06 * NS
 ENABLE_PULL_SIEMENS = 1e-3      # holds a floating output at the other rail until the enable edge
 DISABLE_PULL_OHMS = 50e3        # pulls a disabled output towards the other rail
@@ -38,6 +38,8 @@ MOST_STATES = 8                 # side states sampled for an input's capacitance
 MOST_LEAKAGE_STATES = 16
 LEAKAGE_GMIN = 1e-15            # the default gmin of 1e-12 S alone would add gmin V^2 to every state
 LEAKAGE_RESOLUTION = 1e-15      # amps, the least current that the operating point resolves
+ARC_ERROR_SHARE = 0.05          # signoff's bound on a table against ngspice, or ARC_ERROR_SECONDS if larger
+ARC_ERROR_SECONDS = 2e-12
 
 
 def drive_of(cell):
@@ -96,7 +98,7 @@ class Result:
 class Characteriser:
     disable_pull_ohms = DISABLE_PULL_OHMS
 
-    def __init__(self, logic, netlist, corner, folder, grid=None, step_cap=None):
+    def __init__(self, logic, netlist, corner, folder, grid=None, step_cap=STEP_CAP):
         self.logic, self.corner = logic, corner
         self.vdd = corner.vdd
         self.grid = grid or Grid.for_cell(logic.name)
@@ -201,7 +203,7 @@ class Characteriser:
                 simulated = at(slowest({case: at(case, point)["delay"] for case in chosen}), point)[quantity]
                 stated = interpolate(self.grid, values, *point)
                 gap = stated - simulated
-                allowed = max(0.05 * abs(simulated), 2e-12)
+                allowed = max(ARC_ERROR_SHARE * abs(simulated), ARC_ERROR_SECONDS)
                 if largest is None or abs(gap) / allowed > largest["share_of_allowed"]:
                     largest = {"slew": point[0], "load": point[1], "table": stated, "simulated": simulated,
                                "share_of_allowed": abs(gap) / allowed}
@@ -279,7 +281,7 @@ class Characteriser:
     def characterise(self, between=False):
         began = time.monotonic()
         result = Result(self.logic.name, self.corner.name, self.vdd, self.corner.temp, self.grid)
-        with Session(self.bench, self.folder, **({"step_cap": self.step_cap} if self.step_cap else {})) as session:
+        with Session(self.bench, self.folder, self.step_cap) as session:
             self.session = session
             for arc in find_arcs(self.logic):
                 result.arcs.append(self.characterise_arc(arc, between))

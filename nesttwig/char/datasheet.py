@@ -1,11 +1,11 @@
 """One-page datasheets from our Liberty, with the kit's cell of the same function beside ours."""
 
-import os
 import re
 from pathlib import Path
 
 from . import liberty
 from .characterise import REFERENCE_LOAD, REFERENCE_SLEW, drive_of
+from .spice import kit_path
 from .verilog import liberty_text
 
 KIT_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
@@ -20,11 +20,7 @@ class DatasheetError(Exception):
 
 
 def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    folder = Path(root or "", "sky130A/libs.ref/sky130_fd_sc_hd")
-    if not root or not folder.is_dir():
-        raise DatasheetError(f"no sky130_fd_sc_hd at {folder} (PDK_ROOT must hold sky130A)")
-    return folder
+    return kit_path("libs.ref/sky130_fd_sc_hd")
 
 
 def kit_cell(corner, name):
@@ -41,12 +37,7 @@ def kit_cell(corner, name):
         depth += {"{": 1, "}": -1}.get(text[at], 0)
         if depth == 0:
             break
-    part = Path(os.environ.get("TMPDIR", "/tmp")) / f"nesttwig_kit_{os.getpid()}_{name}_{corner}.lib"
-    part.write_text(f'library ("kit") {{\n{text[start:at + 1]}\n}}\n')
-    try:
-        return liberty.read(part).first("cell")
-    finally:
-        part.unlink()
+    return liberty.parse(f'library ("kit") {{\n{text[start:at + 1]}\n}}\n', path).first("cell")
 
 
 def kit_area(name):

@@ -265,7 +265,11 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"no Liberty at {path}")
-    text = path.read_text(errors="replace")
+    return parse(path.read_text(errors="replace"), path)
+
+
+def parse(text, path):
+    """The library group of a Liberty text; path names it in errors."""
     tokens = [token for token in TOKENS.findall(text) if token.strip() and not token.startswith("/*") and token != "\\\n"]
     position = 0
 

@@ -46,12 +46,17 @@ def read_corners(path):
         raise SpiceError(f"cannot read the corners of {path}: {error}") from None
 
 
-def models_path():
+def kit_path(relative):
+    """A file or folder of the kit, which must exist."""
     root = os.environ.get("PDK_ROOT")
-    path = Path(root or "", "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not root or not path.is_file():
-        raise SpiceError(f"no combined model library at {path} (PDK_ROOT must hold sky130A)")
+    path = Path(root or "", "sky130A", relative)
+    if not root or not path.exists():
+        raise SpiceError(f"no {relative} at {path} (PDK_ROOT must hold sky130A)")
     return path
+
+
+def models_path():
+    return kit_path("libs.tech/combined/sky130.lib.spice")
 
 
 def subckt_ports(netlist, cell):
