@@ -253,3 +253,28 @@ def test_characteriser_interpolation_by_hand():
     assert ch.interpolate(grid, values, 3.0, 10.0) == near(3.0)
     assert ch.interpolate(grid, values, 1.0, 30.0) == near(2.0)
     assert ch.interpolate(grid, values, 5.0, 10.0) == near(5.0)
+
+
+class Midpoint(Scripted):
+    """Every grid point gives base; the one point between them gives base plus gap."""
+
+    def __init__(self, logic, base, gap):
+        self.logic, self.base, self.gap = logic, base, gap
+        self.grid = ch.Grid((1e-10, 3e-10), (1e-14, 3e-14), (1e-10, 1e-14))
+
+    def measure_arc(self, arc, case, slew, load):
+        delay = self.base + (self.gap if (slew, load) == (2e-10, 2e-14) else 0.0)
+        return {"delay": delay, "transition": delay}
+
+
+@pytest.mark.parametrize("base, gap, over", [
+    (100e-12, 5.25e-12, False), (100e-12, 5.27e-12, True),      # 5 % of the simulated 105.26 ps
+    (100e-12, -5.01e-12, True),
+    (10e-12, 1.99e-12, False), (10e-12, 2.01e-12, True),        # 2 ps where that is more
+])
+def test_between_points_share(base, gap, over):
+    inverter = verilog.read(ROOT / "cells/ne_inv_1/ne_inv_1.v")
+    (arc,) = find_arcs(inverter)
+    entry = Midpoint(inverter, base, gap).characterise_arc(arc, between=True)
+    share = entry["between"]["rise"]["delay"]["share_of_allowed"]
+    assert (share > 1) == over

@@ -7,7 +7,7 @@ import pytest
 
 from nesttwig.char import characterise as ch, liberty, specify, verilog
 from nesttwig.char.measure import MeasureError
-from nesttwig.char.spice import STEP_CAP, Bench, Session, SpiceError, read_corners
+from nesttwig.char.spice import STEP_CAP, Bench, Session, SpiceError, printed_currents, read_corners, read_waves
 from conftest import CASES, ROOT, near
 
 TT = read_corners(ROOT / "signoff/ne.limits.toml")[0]
@@ -263,3 +263,39 @@ def test_enable_arc_between_grid_points(tmp_path):
     shares = {(edge, quantity): worst["share_of_allowed"] for edge, found in entry["between"].items() for quantity, worst in found.items()}
     assert len(shares) == 4
     assert max(shares.values()) <= 1, shares
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["i(vvpwr) = -1.5e-12\n"], "no current for vva"),
+    (["i(vvpwr) = -1.5e-12\n", "i(vva) = nan\n"], "printed"),
+    (["i(vvpwr) = -1.5e-12\n", "i(vva) = 1.0e-1x\n"], "printed"),
+])
+def test_garbled_operating_point_fails(lines, message):
+    with pytest.raises(SpiceError, match=message):
+        printed_currents(lines, ["vvpwr", "vva"])
+
+
+def test_operating_point_currents_are_out_of_the_source():
+    assert printed_currents(["i(vvpwr) = -1.5e-12\n", "i(VVA) = 2e-15\n"], ["vvpwr", "vva"]) == {"vvpwr": 1.5e-12, "vva": -2e-15}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "wrote no"),
+    (" time v(a) v(y)\n 0 0 0\n 1e-9 1 1\n 2e-9 1 1\n", "columns"),
+    (" time v(a) v(y) i(va)\n 0 0 0 0\n 1e-9 1 x 0\n 2e-9 1 1 0\n", "no number"),
+    (" time v(a) v(y) i(va)\n 0 0 0 0\n 1e-9 1 1 0\n 1.5e-9 1 1 0\n", "did not reach"),
+    (" time v(a) v(y) i(va)\n 0 0 0 0\n 1e-9 1 nan 0\n 2e-9 1 1 0\n", "did not reach"),
+])
+def test_garbled_waveforms_fail(tmp_path, text, message):
+    path = tmp_path / "run1.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SpiceError, match=message):
+        read_waves(path, ["a", "y"], ["va"], 2e-9)
+
+
+def test_waveforms_by_name(tmp_path):
+    path = tmp_path / "run1.txt"
+    path.write_text(" time v(a) v(y) i(va)\n 0 0 3.3 0\n 1e-9 3.3 0 -1e-6\n 2e-9 3.3 0 0\n")
+    waves = read_waves(path, ["a", "y"], ["va"], 2e-9)
+    assert list(waves.volts["y"]) == [3.3, 0, 0] and list(waves.amps["va"]) == [0, -1e-6, 0]

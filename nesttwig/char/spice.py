@@ -5,6 +5,7 @@ and each trial is sent as `alter` lines, a `tran` and a `wrdata`, followed by an
 that closes the batch. Any error line in a batch fails it.
 """
 
+import math
 import os
 import re
 import shutil
@@ -147,7 +148,11 @@ class Session:
                                         stderr=subprocess.STDOUT, text=True, bufsize=1, env=env)
         self.batches = 0
         self.runs = 0
-        self.send(["set wr_singlescale", "set wr_vecnames", "option numdgt=10"])
+        try:
+            self.send(["set wr_singlescale", "set wr_vecnames", "option numdgt=10"])
+        except SpiceError:
+            self.close()
+            raise
 
     def send(self, commands):
         """Run commands; returns ngspice's output lines. An error line or an early exit fails."""
@@ -195,16 +200,7 @@ class Session:
         commands += [f"alter @vgpull_{node(pin)}[pwl] = [ 0 0 1 0 ]" for pin in self.bench.outputs]
         _, currents = self.bench.probes()
         commands += ["op"] + [f"print i({name})" for name in currents] + ["destroy all"]
-        lines = self.send(commands)
-        found = {}
-        for line in lines:
-            match = re.match(r"\s*i\((\S+)\)\s*=\s*(\S+)", line)
-            if match:
-                found[match.group(1).lower()] = -float(match.group(2))
-        missing = [name for name in currents if name.lower() not in found]
-        if missing:
-            raise SpiceError(f"the operating point gave no current for {', '.join(missing)}")
-        return {name: found[name.lower()] for name in currents}
+        return printed_currents(self.send(commands), currents)
 
     def close(self):
         if self.process.poll() is None:
@@ -222,6 +218,25 @@ class Session:
 
     def __exit__(self, *exc):
         self.close()
+
+
+def printed_currents(lines, names):
+    """{source: amps out of its + terminal} from ngspice's `print i(source)` lines."""
+    found = {}
+    for line in lines:
+        match = re.match(r"\s*i\((\S+)\)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                amps = float(match.group(2))
+            except ValueError:
+                amps = float("nan")
+            if not math.isfinite(amps):
+                raise SpiceError(f"ngspice printed {line.strip()!r}")
+            found[match.group(1).lower()] = -amps
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SpiceError(f"the operating point gave no current for {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
 
 
 def read_waves(path, volts, currents, stop):
