@@ -89,28 +89,34 @@ slowest of them at that point, and the transition and energy of that same state.
 
 The reference point, 200 ps and 15 fF per unit of drive, lies on the grid, so the datasheets
 and the specify blocks read simulated values there. The characteriser also simulates the point
-halfway between each pair of neighbours on both axes and reports how far the tables'
-interpolation lies from it, as a share of signoff's bound (5 % or 2 ps), and ``make char``
-fails where a share passes 100 %. In the run of ``make views`` that wrote the committed
-libraries of the four first cells, the worst share was 69 % (ne_inv_1 at ss_100C_3v00, fall
-transition), so the grid needs no extra points yet.
+halfway between each pair of neighbours on both axes and judges the tables' interpolation there
+as signoff judges a table: the delay against the slowest of the swept states, and the
+transition against the range of their transitions, each to within 5 % or 2 ps. It reports the
+worst miss as a share of that bound, and ``make char`` fails where a share passes 100 %. In the
+run of ``make views`` that wrote the committed libraries of the four first cells, the worst
+share was 69 % (ne_inv_1 at ss_100C_3v00, fall transition), so the grid needs no extra points
+yet.
 
-A three-state study
--------------------
+A study of schematic cells
+--------------------------
 
-No three-state cell has a layout yet, so studies/three_state.sh characterises the schematic
-three-state inverter of tests/cases at both corners and has signoff judge it with
-``signoff run --only logic,liberty,arcs`` in a configuration of kind models that the script
-writes. Its first run found two faults, which are mended: the disable arcs lacked the
-transition groups that OpenSTA asks for, and the leakage of the enabled states read a pull left
-on by an earlier run (design review row 19). In the script's run on the commit that added it,
-logic, liberty and arcs pass for that cell (56 arcs items), including its enable arcs timed
-from the other rail.
+No three-state cell or multiplexer has a layout yet, so studies/schematic_cells.sh
+characterises the schematic three-state inverter and multiplexer of tests/cases at both corners
+and has signoff judge them with ``signoff run --only logic,liberty,arcs`` in a configuration of
+kind models that the script writes. The multiplexer has an inverter on each input, as the
+library's multiplexers will, and its arcs have two side states each, so the study also tries
+the choice of the slowest state. The first runs found two faults, which are mended: the
+disable arcs lacked the transition groups that OpenSTA asks for, and the leakage of the enabled
+states read a pull left on by an earlier run (design review row 19). In the script's run on
+the commit that added the multiplexer, logic, liberty and arcs pass for both cells (120 arcs
+items), including the enable arcs timed from the other rail and the select arcs, whose tables
+match the slowest of their states.
 
 The study also shows that the enable arcs bend between the grid's light-load points (design
-review row 20). Halfway between points the tables miss signoff's bound in four places, by up to
-5.3 times (3.8 at tt_025C_3v30), so ``make char`` would fail on such a cell today. The case stands in tests/test_char_sim.py as a
-listed miss and in signoff/pending.
+review row 20). Halfway between points the inverter's enable tables miss signoff's bound in
+four places, by up to 5.3 times (3.8 at tt_025C_3v30), so ``make char`` would fail on such a
+cell today. The multiplexer's tables stay within the bound everywhere. The case stands in
+tests/test_char_sim.py as a listed miss and in signoff/pending.
 
 Sessions and time step
 ----------------------

@@ -233,6 +233,6 @@ Rows 1 to 10 come from the review of the architecture, before any part was built
 to 15 from building the template and its first four cells. Rows 16 and 17 come from a second
 reading of the plan. Their cases were worked by hand from the plan and not simulated, because
 the multiplexers and the block do not exist yet. Rows 18 to 20 come from building the
-characteriser: row 18 from its hand-calculation tests, rows 19 and 20 from a run of
-``signoff run --only logic,liberty,arcs`` of kind models on the schematic three-state inverter
-of tests/cases, whose Liberty the characteriser wrote.
+characteriser: row 18 from its hand-calculation tests, rows 19 and 20 from
+studies/schematic_cells.sh, which runs ``signoff run --only logic,liberty,arcs`` of kind models
+on the schematic cells of tests/cases with the Liberty that the characteriser wrote.

@@ -278,3 +278,39 @@ def test_between_points_share(base, gap, over):
     entry = Midpoint(inverter, base, gap).characterise_arc(arc, between=True)
     share = entry["between"]["rise"]["delay"]["share_of_allowed"]
     assert (share > 1) == over
+
+
+class TwoStates(Scripted):
+    """Two side states, each the slowest somewhere, with the transitions at the middle point set."""
+
+    def __init__(self, logic, first, middle):
+        self.logic, self.first, self.middle = logic, first, middle
+        self.grid = ch.Grid((1e-10, 3e-10), (1e-14, 3e-14), (1e-10, 1e-14))
+
+    def measure_arc(self, arc, case, slew, load):
+        is_first = case == self.first
+        corner = (slew, load) == (3e-10, 3e-14)
+        delay = (200e-12 if is_first else 150e-12) if not corner else (200e-12 if is_first else 250e-12)
+        transition = 100e-12 if is_first else 130e-12
+        if (slew, load) == (2e-10, 2e-14):
+            transition = self.middle[0 if is_first else 1]
+        return {"delay": delay, "transition": transition}
+
+
+# The table takes 130 ps at the heavy corner and 100 ps at the other three, so 107.5 ps halfway.
+@pytest.mark.parametrize("middle, over", [
+    ((100e-12, 115e-12), False),
+    ((115e-12, 100e-12), False),
+    ((95e-12, 102.5e-12), False),
+    ((95e-12, 102.3e-12), True),
+    ((113.1e-12, 120e-12), False),
+    ((113.2e-12, 120e-12), True),
+])
+def test_between_points_transition_within_the_states(tmp_path, middle, over):
+    mux = model(tmp_path, "S ? A1 : A0")
+    arc = next(arc for arc in find_arcs(mux) if arc.related == "A0")
+    first = arc.cases_for(1)[0]
+    entry = TwoStates(mux, first, middle).characterise_arc(arc, between=True)
+    assert len(entry["chosen"]["rise"]) == 2
+    assert entry["tables"]["rise_transition"] == [[100e-12, 100e-12], [100e-12, 130e-12]]
+    assert (entry["between"]["rise"]["transition"]["share_of_allowed"] > 1) == over

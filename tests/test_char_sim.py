@@ -299,3 +299,26 @@ def test_waveforms_by_name(tmp_path):
     path.write_text(" time v(a) v(y) i(va)\n 0 0 3.3 0\n 1e-9 3.3 0 -1e-6\n 2e-9 3.3 0 0\n")
     waves = read_waves(path, ["a", "y"], ["va"], 2e-9)
     assert list(waves.volts["y"]) == [3.3, 0, 0] and list(waves.amps["va"]) == [0, -1e-6, 0]
+
+
+def test_select_arc_takes_the_slowest_state_at_every_point(tmp_path):
+    # The grid's points are also its probe points here, so every state is swept; each entry must
+    # be the slowest state's, found again by running every state.
+    logic = verilog.read(CASES / "ne_mux2_schematic.v")
+    grid = ch.Grid((50 * PS, 400 * PS), (5 * FF, 30 * FF), (50 * PS, 5 * FF))
+    characteriser = ch.Characteriser(logic, CASES / "ne_mux2_schematic.spice", TT, tmp_path, grid=grid)
+    arc = next(arc for arc in ch.find_arcs(logic) if arc.related == "S")
+    with Session(characteriser.bench, characteriser.folder) as session:
+        characteriser.session = session
+        entry = characteriser.characterise_arc(arc)
+        spread = []
+        for edge, name in ((1, "cell_rise"), (0, "cell_fall")):
+            cases = arc.cases_for(edge)
+            assert len(cases) == 2
+            for row, slew in enumerate(grid.slews):
+                for column, load in enumerate(grid.loads):
+                    delays = [characteriser.measure_arc(arc, case, slew, load)["delay"] for case in cases]
+                    assert entry["tables"][name][row][column] == near(max(delays), rel=1e-9)
+                    spread.append(abs(delays[0] - delays[1]) / max(delays))
+    # the states differ enough for a wrong pick to show
+    assert max(spread) > 0.1

@@ -192,7 +192,11 @@ class Characteriser:
         return entry
 
     def between_errors(self, arc, chosen, tables, edge, at):
-        """The worst gap between the tables' interpolation and a simulation halfway between points."""
+        """The worst miss of the tables' interpolation halfway between points, as signoff judges a table.
+
+        A delay must match the slowest state there, and a transition must lie within the range
+        of the states, each to within 5 % or 2 ps. The share is the miss over what is allowed,
+        or the gap to a single state's value where the range is one value."""
         worst = {}
         for quantity, name in (("delay", "cell_{}"), ("transition", "{}_transition")):
             if name.format(EDGES[edge]) not in tables:
@@ -200,13 +204,17 @@ class Characteriser:
             values = np.array(tables[name.format(EDGES[edge])])
             largest = None
             for point in self.grid.between():
-                simulated = at(slowest({case: at(case, point)["delay"] for case in chosen}), point)[quantity]
+                found = {case: at(case, point) for case in chosen}
+                if quantity == "delay":
+                    simulated = [found[slowest({case: found[case]["delay"] for case in chosen})]["delay"]]
+                else:
+                    simulated = [found[case][quantity] for case in chosen]
+                low, high = min(simulated), max(simulated)
                 stated = interpolate(self.grid, values, *point)
-                gap = stated - simulated
-                allowed = max(ARC_ERROR_SHARE * abs(simulated), ARC_ERROR_SECONDS)
-                if largest is None or abs(gap) / allowed > largest["share_of_allowed"]:
-                    largest = {"slew": point[0], "load": point[1], "table": stated, "simulated": simulated,
-                               "share_of_allowed": abs(gap) / allowed}
+                share = max((low - stated) / allowed(low), (stated - high) / allowed(high), 0.0)
+                if largest is None or share > largest["share_of_allowed"]:
+                    largest = {"slew": point[0], "load": point[1], "table": stated, "simulated": [low, high],
+                               "share_of_allowed": share}
             worst[quantity] = largest
         return worst
 
@@ -294,6 +302,10 @@ class Characteriser:
             result.runs = session.runs
         result.seconds = time.monotonic() - began
         return result
+
+
+def allowed(simulated):
+    return max(ARC_ERROR_SHARE * abs(simulated), ARC_ERROR_SECONDS)
 
 
 def interpolate(grid, values, slew, load):
