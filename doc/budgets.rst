@@ -3,7 +3,7 @@ Budgets
 
 CI must end within 60 minutes on a machine of two cores. .ci/run prints the wall time of each
 step, and this table holds the figures of one run on two cores. The run was `bash .ci/run` on a
-clean clone of commit 640438f, under `taskset -c 0,1` with an empty HOME, on 2026-12-19 (AMD
+clean clone of commit b1d4047, under `taskset -c 0,1` with an empty HOME, on 2026-12-19 (AMD
 EPYC, two of its cores).
 
 .. list-table::
@@ -13,31 +13,31 @@ EPYC, two of its cores).
      - Measured on 2 cores
      - Planned for 2 cores
    * - install Python packages (make setup)
-     - 19 s
+     - 24 s
      - 2 min
    * - pytest, without flows
-     - 43 s
+     - 93 s
      - 2 min
    * - build 4 cells (Magic and the stream step)
-     - 1 s
-     - 2 min for 11 cells
-   * - extract 4 cells (signoff extract)
      - 2 s
      - 2 min for 11 cells
+   * - extract 4 cells (signoff extract)
+     - 3 s
+     - 2 min for 11 cells
    * - characterise 4 cells at 2 corners, 2 workers
-     - 18 s
+     - 22 s
      - 10 min
    * - synthesise, place and route the block
      - not built yet
      - 6 min
    * - signoff run
-     - 10 s
+     - 11 s
      - 25 min
    * - total
-     - 94 s
+     - 155 s
      - about 50 min
 
-The rows that are not built yet keep the plan's estimates. pytest holds seven ngspice sessions
+The rows that are not built yet keep the plan's estimates. pytest holds eleven ngspice sessions
 of the characteriser's tests, each of which parses the kit's models once. signoff run is short
 because it has no benches and no block to judge yet. doc/char_benchmark.rst gives the
 characterisation time of each cell at 1, 2 and 8 workers.

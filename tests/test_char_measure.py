@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from conftest import near
 from nesttwig.char.measure import (MeasureError, Waves, charge, crossings, delay, disable_delay,
                                    last_crossing, static_power, steady_current, supply_energy, transition)
 
@@ -32,12 +33,6 @@ def rc_edge(rising, start=MIDPOINT, rc=RC, high=VDD):
 def pulse(start, width, peak):
     """A triangle of base width, holding peak * width / 2 under it."""
     return peak * np.clip(1.0 - np.abs(TIME - start - width / 2) / (width / 2), 0.0, None)
-
-
-def near(expected, rel=1e-3):
-    # Set abs to zero: pytest.approx otherwise keeps an absolute floor of 1e-12, a whole picosecond
-    # or picocoulomb here.
-    return pytest.approx(expected, rel=rel, abs=0)
 
 
 def waves(amps=None, **volts):
