@@ -62,13 +62,14 @@ def write_views(names, build, logics, corners, results):
         cells = [(logics[name], results[name, corner.name], areas[name]) for name in names]
         liberty.write(path, corner, cells, GENERATOR)
         libraries[corner.name] = liberty.read(path)
-    typical = corners[0]
+    typical = next((corner for corner in corners if corner.process == "tt"), None)
+    if typical is None:
+        raise CharError(f"{LIMITS} has no typical corner for the specify blocks")
     committed_lib = f"lib/{liberty.library_name(typical)}.lib"
     for name in names:
         specify.write(f"cells/{name}/{name}.v", libraries[typical.name], committed_lib, name,
-                      Path(build) / "verilog" / f"{name}.v", GENERATOR)
-        datasheet.write(Path(build) / "datasheets" / f"{name}.md", logics[name], corners, libraries, areas[name],
-                        {corner.name: results[name, corner.name] for corner in corners}, GENERATOR)
+                      Path(build) / "verilog" / f"{name}.v", GENERATOR, ROOT)
+        datasheet.write(Path(build) / "datasheets" / f"{name}.md", logics[name], corners, libraries, areas[name], GENERATOR)
 
 
 def main(argv=None):

@@ -74,7 +74,7 @@ def mismatch(rise, fall):
     return 100 * abs(rise - fall) / ((rise + fall) / 2)
 
 
-def write(path, logic, corners, libraries, area, results, generator):
+def write(path, logic, corners, libraries, area, generator):
     name = logic.name
     groups = {corner.name: libraries[corner.name].first("cell", name) for corner in corners}
     if any(group is None for group in groups.values()):

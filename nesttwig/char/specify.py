@@ -49,9 +49,11 @@ def paths(cell_group):
     return found
 
 
-def view(source, cell_group, library_path, generator):
-    """The model's text with a specify block before endmodule and a generated-file line on top."""
-    text = Path(source).read_text()
+def view(source, cell_group, library_path, generator, root=Path(".")):
+    """The model's text with a specify block before endmodule and a generated-file line on top.
+
+    source and library_path are named as the project names them, relative to root."""
+    text = (root / source).read_text()
     if "specify" in re.sub(r"//[^\n]*", "", text):
         raise SpecifyError(f"{source} already holds a specify block")
     if text.count("endmodule") != 1:
@@ -67,7 +69,7 @@ def view(source, cell_group, library_path, generator):
     return header + text.replace("endmodule", "\n".join(block) + "\nendmodule")
 
 
-def write(source, library, library_path, cell, target, generator):
+def write(source, library, library_path, cell, target, generator, root=Path(".")):
     group = library.first("cell", cell)
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    Path(target).write_text(view(source, group, library_path, generator))
+    Path(target).write_text(view(source, group, library_path, generator, root))
