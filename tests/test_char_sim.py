@@ -129,6 +129,8 @@ def test_three_state_liberty_and_specify(buffer, tmp_path):
     assert (pin.get("function"), pin.get("three_state")) == ("A", "!TE")
     assert float(pin.get("capacitance")) == near(2e-3, rel=0.02)
     delays = dict((related, values) for related, _, values in specify.paths(cell))
+    # Verilog takes 1, 2, 3, 6 or 12 delays on a path
+    assert (len(delays["A"]), len(delays["TE"])) == (2, 6)
     enable = table(result, "TE", "three_state_enable", "cell_rise")
     disable_rise = table(result, "TE", "three_state_disable", "cell_rise")
     disable_fall = table(result, "TE", "three_state_disable", "cell_fall")

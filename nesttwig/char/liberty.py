@@ -141,10 +141,7 @@ def write_cell(out, logic, result, area):
     for pin in logic.inputs:
         out.open("pin", quoted(pin))
         out.attribute("direction", "input")
-        capacitance = result.capacitance[pin]
-        out.attribute("capacitance", f"{(capacitance['rise'] + capacitance['fall']) / 2 / PF:.6g}")
-        out.attribute("rise_capacitance", f"{capacitance['rise'] / PF:.6g}")
-        out.attribute("fall_capacitance", f"{capacitance['fall'] / PF:.6g}")
+        write_capacitance(out, result.capacitance[pin])
         if max_slew:
             out.attribute("max_transition", max_slew)
         for key, value in related:
@@ -156,10 +153,7 @@ def write_cell(out, logic, result, area):
         out.attribute("function", quoted(liberty_text(output.function)))
         if output.three_state is not None:
             out.attribute("three_state", quoted(liberty_text(output.three_state)))
-            capacitance = result.capacitance[output.name]
-            out.attribute("capacitance", f"{(capacitance['rise'] + capacitance['fall']) / 2 / PF:.6g}")
-            out.attribute("rise_capacitance", f"{capacitance['rise'] / PF:.6g}")
-            out.attribute("fall_capacitance", f"{capacitance['fall'] / PF:.6g}")
+            write_capacitance(out, result.capacitance[output.name])
         arcs = [arc for arc in (result.arcs if result else []) if arc["pin"] == output.name]
         if arcs:
             out.attribute("max_capacitance", f"{max(result.grid.loads) / PF:.6g}")
@@ -173,6 +167,12 @@ def write_cell(out, logic, result, area):
                 write_power(out, arc, result.grid)
         out.close()
     out.close()
+
+
+def write_capacitance(out, capacitance):
+    out.attribute("capacitance", f"{(capacitance['rise'] + capacitance['fall']) / 2 / PF:.6g}")
+    out.attribute("rise_capacitance", f"{capacitance['rise'] / PF:.6g}")
+    out.attribute("fall_capacitance", f"{capacitance['fall'] / PF:.6g}")
 
 
 def write_timing(out, arc, grid):

@@ -17,7 +17,7 @@ def reference_delay(table, cell):
 
 
 def paths(cell_group):
-    """[(related, pin, delays)] with delays in Verilog's order: 0-1, 1-0, and for three-state pins 0-z, z-1, 1-z, z-0."""
+    """[(related, pin, delays)] with delays in Verilog's order: 0-1, 1-0, and for an enable pin 0-z, z-1, 1-z, z-0."""
     found = []
     for pin in cell_group.all("pin"):
         timings = pin.all("timing")
@@ -35,10 +35,10 @@ def paths(cell_group):
                     if group is None:
                         raise SpecifyError(f"{cell_group.name} {related} to {pin.name}: {kind} has no cell_{edge}")
                     tables[kind, edge] = reference_delay(group, cell_group.name)
+            # A path takes 2 or 6 delays; 4 is no legal count, so a data path to a three-state
+            # output keeps its 0-1 and 1-0 pair.
             if ("combinational", "rise") in tables:
                 delays = [tables["combinational", "rise"], tables["combinational", "fall"]]
-                if pin.get("three_state"):
-                    delays += delays
             elif ("three_state_enable", "rise") in tables and ("three_state_disable", "rise") in tables:
                 enable_rise, enable_fall = tables["three_state_enable", "rise"], tables["three_state_enable", "fall"]
                 delays = [enable_rise, enable_fall, tables["three_state_disable", "rise"], enable_rise,
