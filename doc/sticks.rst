@@ -1,0 +1,124 @@
+Stick diagrams
+==============
+
+Every cell of the library is described once as a stick diagram in the text form of the Sticks
+Standard Proposal. A stick file holds cells, and each cell has a header with its name and scale,
+its components with suggested places, its twigs (coloured paths between components) and its
+constraints on the final places. The places are only suggestions for the compactor, while the
+constraints must hold in every layout drawn from the cell. nesttwig.sticks reads, checks and
+writes these files, and nesttwig.tech holds the technology parts that name the components and
+twig colours.
+
+Here is a cut-down cell in the Standard's NMOS part:
+
+.. code-block:: text
+
+   CELL stage 200 1 [ one unit is 2 um ]
+   COMPONENTS
+     CONNECTOR (input): in 0,5;
+     NTRN (4 2): pd 5,5;
+     NCON: gc 5,0;
+   TWIGS
+     Poly: IN = in pd.gate;
+     Diffusion: = gc pd.source;
+   CONSTRAINTS
+     LEFT = in.X < pd.X = gc.X;
+     gc.Y < pd.Y;
+   END
+
+The Standard's own shift-register cell is in tests/cases/nmos_shift_register.sticks, and
+tests/cases/nmos_shift_register.md lists how each garbled part of its scan was read.
+
+Reading
+-------
+
+The scanner takes the longest token at each point, so ``TOPS`` and ``Xa`` are names while ``TOP``
+and ``X`` are keywords, and ``-3`` is one number. Bracketed comments nest and count as space, and
+every character that is neither part of a name nor one of ``( ) . : ; < > = - +`` separates
+tokens, which is why the Standard's ``0,5`` is two numbers. The parser keeps every number as
+written. ``Cell.hundredths`` applies the header's scale a*number/b, which belongs to the cell's
+own numbers only: the place of an instance is in the scale of the cell that holds it, and a
+nested cell has its own header.
+
+Names are resolved when the whole file has been read. A component type is the nearest cell of
+that name, looking first among the cell's own nested definitions and then outwards, or else a
+component of the technology. A twig must join a component that has connectors at one of them by
+name (``pd.gate``), and a component without connectors at its centre. Every error is a
+``SticksError`` that gives the line and column, and a file cut off inside a cell names that cell.
+The scan of the Standard's grammar is garbled in places; nesttwig/sticks/readings.md gives each
+reading that we chose and what the reader does where the Standard is silent.
+
+Checking constraints
+--------------------
+
+Each statement is a chain such as ``a.X < (b.X = c.X) < d.X + 2``. It expands into relations
+between neighbouring terms, and a parenthesised group stands for each term inside it. The checker
+turns the relations of one axis into a difference graph. ``u + du < v + dv`` is an edge u to v of
+weight du - dv + 1, so ``<`` asks for at least one unit of the cell's own numbers, and ``=`` gives
+an edge each way. LEFT, RIGHT, BOTTOM and TOP are nodes, with every component between them or on
+them, and a bare number is measured from the cell's origin.
+
+``solve`` finds the least places by longest paths. A cycle of positive weight can't be met, and
+``CircularConstraint`` lists every relation on it with the place of its statement, including the
+relations that the cell's edges imply. A cycle of equalities alone has weight zero and is legal.
+``violations`` tests any set of places against the relations and lists each broken one with its
+two values. By default it takes the suggested places of the file and the bounding box of those
+places as the edges. The compactor will hand it the compacted places and the cell box.
+
+.. code-block:: text
+
+   $ python -m nesttwig.sticks --technology nmos tests/cases/nmos_shift_register.sticks
+   tests/cases/nmos_shift_register.sticks: cell SRcell: 6 constraints, met by the suggested places
+
+The command exits with 1 when a file can't be read, a constraint is circular or a suggested place
+breaks a constraint. ``--write`` prints each file as the writer prints it.
+
+Writing
+-------
+
+``write`` prints cells in one layout, with nested cells indented and each component group, twig
+and statement on its own line. Comments are not kept. Reading the output gives a cell equal to the
+one written, and the tests hold this for every stick file under tests/cases.
+
+Technology parts
+----------------
+
+A technology part tells the reader which component types exist, what their parameters must be
+and which connectors they have, which connector types it knows, and which twig colours it allows
+with what parameters. The NMOS part (nesttwig.tech.nmos) is the one the Standard gives with its
+example.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Component
+     - Parameters
+     - Connectors
+   * - NENH
+     - width, source x y, drain x y, gate path through 0 0
+     - source, drain, gate
+   * - NDEP
+     - width, channel path
+     - source, drain, gate
+   * - NTRN, NDTR
+     - width, length
+     - source, drain, gate
+   * - NRES
+     - width, length
+     - in, out
+   * - NCON, NBUT, NBUR
+     - none
+     - none
+
+Its connectors are typed input, output or both, and its twig colours are Diffusion, Poly and
+Metal, each with an optional width. The SKY130 part follows with the compactor.
+
+Tests and the planted fault
+---------------------------
+
+tests/test_sticks_read.py, tests/test_sticks_check.py and tests/test_sticks_write.py hold the
+cases, including a fuzz of 3,000 mutated and random inputs with a fixed seed, for which the
+reader must give cells or its own error. tests/faults/checker_drops_constraint.patch is a
+deliberate test bug that makes the checker drop the last relation of every statement. On a copy
+with the patch, tests/test_sticks_check.py fails on the example's scanned place of ``tored``, and
+signoff's faults check plants the same patch through signoff/ne.toml.

@@ -1,0 +1,49 @@
+"""Read Sticks files, check every cell's constraints and suggested places, and print the result."""
+
+import argparse
+import sys
+
+from nesttwig.tech.nmos import NMOS
+
+from . import SticksError, read_file, solve, violations, write
+
+TECHNOLOGIES = {"nmos": NMOS}
+
+
+def every(cells):
+    for cell in cells:
+        yield cell
+        yield from every(cell.cells)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m nesttwig.sticks", description=__doc__)
+    parser.add_argument("--technology", required=True, choices=sorted(TECHNOLOGIES))
+    parser.add_argument("--write", action="store_true", help="print each file as the writer prints it")
+    parser.add_argument("files", nargs="+")
+    args = parser.parse_args(argv)
+
+    faults = 0
+    for path in args.files:
+        try:
+            cells = read_file(path, TECHNOLOGIES[args.technology])
+            for cell in every(cells):
+                solve(cell)
+        except (OSError, SticksError) as error:
+            print(f"error: {error}")
+            faults += 1
+            continue
+        for cell in every(cells):
+            broken = violations(cell)
+            for violation in broken:
+                print(f"{path}: cell {cell.path()}: {violation}")
+            faults += len(broken)
+            if not broken:
+                print(f"{path}: cell {cell.path()}: {len(cell.constraints)} constraints, met by the suggested places")
+        if args.write:
+            sys.stdout.write(write(cells))
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,277 @@
+"""Constraints of a cell as a difference graph, solved by longest paths.
+
+Each constraint statement expands into relations between neighbouring terms; a parenthesised
+group stands for every term inside it. A relation `u + du < v + dv` becomes the edge u -> v of
+weight du - dv + 1, which asks v >= u + weight, so `<` means at least one unit of the cell's own
+numbers. `=` gives an edge each way. LEFT, RIGHT, BOTTOM and TOP are nodes with every component
+between them (not strictly, so that a component may sit on an edge), and a bare number is a
+distance from an origin node. A cycle of positive weight can't be met and is reported with
+every relation on it.
+"""
+
+import collections
+from dataclasses import dataclass
+from numbers import Real
+
+from .model import EDGES, Chain, Coordinate, Edge, Field
+from .parse import leaves
+from .scan import SticksError
+
+ORIGIN = "(origin)"      # no Sticks name can look like this
+LOW = {"X": "LEFT", "Y": "BOTTOM"}
+HIGH = {"X": "RIGHT", "Y": "TOP"}
+
+
+class CircularConstraint(SticksError):
+    def __init__(self, cell, cycle):
+        self.cell, self.cycle = cell, cycle
+        first = next((relation.place for relation in cycle if relation.place), None)
+        steps = "; ".join(relation.describe() for relation in cycle)
+        total = sum(relation.weight for relation in cycle)
+        super().__init__(f"circular constraint in cell {cell.path()}, the cycle adds up to +{total}: {steps}",
+                         first.line if first else None, first.column if first else None, cell.source)
+
+
+@dataclass
+class Relation:
+    """One pair of neighbouring terms: low + low_offset op high + high_offset."""
+
+    low: str                # node: component name, edge keyword or the origin
+    low_offset: int
+    operator: str           # <, = or, for the edges' own relations, <=
+    high: str
+    high_offset: int
+    axis: str
+    text: str               # the pair as written, for reports
+    place: object           # the statement's place; None for the edges' own relations
+
+    @property
+    def weight(self):
+        return self.low_offset - self.high_offset + (1 if self.operator == "<" else 0)
+
+    def describe(self):
+        where = f" (statement at {self.place})" if self.place else " (implied by the cell's edges)"
+        return self.text + where
+
+    def holds(self, low_value, high_value):
+        low_value, high_value = low_value + self.low_offset, high_value + self.high_offset
+        if self.operator == "<":
+            return low_value < high_value
+        return low_value <= high_value if self.operator == "<=" else low_value == high_value
+
+
+@dataclass
+class Violation:
+    relation: Relation
+    low_value: object
+    high_value: object
+
+    def __str__(self):
+        return f"{self.relation.describe()}: {self.low_value} against {self.high_value}"
+
+
+def _node(term, axis):
+    if isinstance(term, Field):
+        return term.component, term.displacement or 0, f"{term.component}.{term.axis or axis}" + _shift(term.displacement)
+    if isinstance(term, Edge):
+        return term.keyword, 0, term.keyword
+    return ORIGIN, term.value, str(term.value)
+
+
+def _shift(displacement):
+    if displacement is None:
+        return ""
+    return f"+{displacement}" if displacement >= 0 else str(displacement)
+
+
+def relations(cell):
+    """Every relation of the cell's constraints and of its edges, for both axes."""
+    found = []
+    for constraint in cell.constraints:
+        if constraint.axis is not None:
+            found += _chain(constraint.chain, constraint.axis, constraint.place)
+    for name in cell.components():
+        for axis in ("X", "Y"):
+            field = f"{name}.{axis}"
+            found.append(Relation(LOW[axis], 0, "<=", name, 0, axis, f"{LOW[axis]} <= {field}", None))
+            found.append(Relation(name, 0, "<=", HIGH[axis], 0, axis, f"{field} <= {HIGH[axis]}", None))
+    return found
+
+
+def _chain(chain, axis, place):
+    found = []
+    for term in chain.terms:
+        if isinstance(term, Chain):
+            found += _chain(term, axis, place)
+    for left, operator, right in zip(chain.terms, chain.operators, chain.terms[1:]):
+        for low in _members(left):
+            for high in _members(right):
+                if operator == ">":
+                    low, high, operator_here = high, low, "<"
+                else:
+                    operator_here = operator
+                low_node, low_offset, low_text = _node(low, axis)
+                high_node, high_offset, high_text = _node(high, axis)
+                found.append(Relation(low_node, low_offset, operator_here, high_node, high_offset, axis,
+                                      f"{low_text} {operator_here} {high_text}", place))
+    return found
+
+
+def _members(term):
+    return list(leaves(term)) if isinstance(term, Chain) else [term]
+
+
+def _edges(relations, axis):
+    edges = []
+    for relation in relations:
+        if relation.axis != axis:
+            continue
+        edges.append((relation.low, relation.high, relation.weight, relation, False))
+        if relation.operator == "=":
+            edges.append((relation.high, relation.low, -relation.weight, relation, True))
+    return edges
+
+
+def solve(cell):
+    """Least places for every node on both axes, with the origin at 0 (or the low edge at 0 when no
+    statement names a number). Raises CircularConstraint on a cycle of positive weight."""
+    found = relations(cell)
+    places = {}
+    for axis in ("X", "Y"):
+        edges = _edges(found, axis)
+        nodes = sorted({node for edge in edges for node in edge[:2]} | {LOW[axis], HIGH[axis]})
+        value = _longest(nodes, edges)
+        if value is None:
+            raise CircularConstraint(cell, _bellman_ford_cycle(nodes, edges))
+        anchor = ORIGIN if ORIGIN in value else LOW[axis]
+        places[axis] = {node: place - value[anchor] for node, place in value.items()}
+    return places
+
+
+def _longest(nodes, edges):
+    """Longest paths from a source joined to every node by a zero edge, relaxed from a queue that
+    starts in depth-first finishing order, so an acyclic graph settles in one sweep. None when a
+    path grows to as many edges as there are nodes, which only a positive cycle allows."""
+    outgoing = {node: [] for node in nodes}
+    for edge in edges:
+        outgoing[edge[0]].append(edge)
+
+    order, seen = [], set()
+    for root in nodes:
+        if root in seen:
+            continue
+        seen.add(root)
+        stack = [(root, iter(outgoing[root]))]
+        while stack:
+            node, pending = stack[-1]
+            edge = next(pending, None)
+            if edge is None:
+                order.append(node)
+                stack.pop()
+            elif edge[1] not in seen:
+                seen.add(edge[1])
+                stack.append((edge[1], iter(outgoing[edge[1]])))
+    order.reverse()
+
+    value = dict.fromkeys(nodes, 0)
+    length = dict.fromkeys(nodes, 0)
+    queue, queued = collections.deque(order), set(order)
+    while queue:
+        node = queue.popleft()
+        queued.discard(node)
+        for _, target, weight, _, _ in outgoing[node]:
+            if value[node] + weight > value[target]:
+                value[target] = value[node] + weight
+                length[target] = length[node] + 1
+                if length[target] >= len(nodes):
+                    return None
+                if target not in queued:
+                    queued.add(target)
+                    queue.append(target)
+    return value
+
+
+def _bellman_ford_cycle(nodes, edges):
+    """The relations of one positive cycle, found by plain Bellman-Ford, whose predecessor graph
+    holds a cycle once a pass still relaxes after as many passes as there are nodes."""
+    value, reason = dict.fromkeys(nodes, 0), {}
+    for _ in range(len(nodes)):
+        changed = False
+        for source, target, weight, relation, backward in edges:
+            if value[source] + weight > value[target]:
+                value[target] = value[source] + weight
+                reason[target] = (source, relation, backward)
+                changed = True
+        if not changed:
+            raise AssertionError("longest paths settled, yet a path as long as the node count was found")
+
+    finished = set()
+    for start in reason:
+        trail, at = [], start
+        while at in reason and at not in finished and at not in trail:
+            trail.append(at)
+            at = reason[at][0]
+        finished.update(trail)
+        if at in trail:
+            cycle, node = [], at
+            while True:
+                source, relation, backward = reason[node]
+                cycle.append(_turned(relation) if backward else relation)
+                node = source
+                if node == at:
+                    return list(reversed(cycle))
+    raise AssertionError("longest paths did not settle, yet no cycle was found")
+
+
+def _turned(relation):
+    """An equality walked from its high side to its low side."""
+    return Relation(relation.high, relation.high_offset, "=", relation.low, relation.low_offset, relation.axis,
+                    relation.text, relation.place)
+
+
+def check(cell):
+    """Solve the constraints of the cell and of every cell defined inside it."""
+    for inner in cell.cells:
+        check(inner)
+    return solve(cell)
+
+
+def violations(cell, places=None, edges=None):
+    """Every relation that the given places break. places maps each component to (x, y) in the
+    cell's own units and defaults to the suggested places of the file; edges maps LEFT, RIGHT,
+    BOTTOM and TOP to values and defaults to the bounding box of the places."""
+    components = cell.components()
+    if places is None:
+        places = {name: component.point for name, component in components.items()}
+    for name, place in places.items():
+        if not (isinstance(place, (tuple, list)) and len(place) == 2 and all(
+                isinstance(value, Real) and not isinstance(value, bool) for value in place)):
+            raise ValueError(f"place of {name} in cell {cell.name} is not a pair of numbers: {place!r}")
+    if set(places) != set(components):
+        missing, unknown = sorted(set(components) - set(places)), sorted(set(places) - set(components))
+        raise ValueError(f"places of cell {cell.name}: " + "; ".join(
+            part for part in (f"missing {', '.join(missing)}" if missing else "",
+                              f"no such component {', '.join(unknown)}" if unknown else "") if part))
+    if edges is None:
+        if not places:
+            edges = {"LEFT": 0, "RIGHT": 0, "BOTTOM": 0, "TOP": 0}
+        else:
+            xs, ys = [place[0] for place in places.values()], [place[1] for place in places.values()]
+            edges = {"LEFT": min(xs), "RIGHT": max(xs), "BOTTOM": min(ys), "TOP": max(ys)}
+    if set(edges) != set(EDGES) or not all(isinstance(value, Real) and not isinstance(value, bool)
+                                           for value in edges.values()):
+        raise ValueError(f"edges of cell {cell.name} must give exactly LEFT, RIGHT, BOTTOM and TOP, as numbers")
+
+    def value(node, axis):
+        if node == ORIGIN:
+            return 0
+        if node in edges:
+            return edges[node]
+        return places[node][0 if axis == "X" else 1]
+
+    broken = []
+    for relation in relations(cell):
+        low, high = value(relation.low, relation.axis), value(relation.high, relation.axis)
+        if not relation.holds(low, high):
+            broken.append(Violation(relation, low + relation.low_offset, high + relation.high_offset))
+    return broken

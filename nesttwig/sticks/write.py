@@ -1,0 +1,95 @@
+"""Writer for the text form of the Sticks Standard. Reading its output gives an equal cell."""
+
+import re
+
+from .model import Branch, Chain, Coordinate, Edge, Field, Point, Reference
+from .scan import KEYWORDS
+
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
+STEP = "  "
+
+
+def _name(name):
+    if not isinstance(name, str) or not NAME.match(name) or name in KEYWORDS:
+        raise ValueError(f"{name!r} can't be written as a Sticks name")
+    return name
+
+
+def _params(params):
+    if params is None:
+        return ""
+    return " (" + " ".join(str(value) for value in params) + ")"
+
+
+def _point(point):
+    return f"{point[0]},{point[1]}"
+
+
+def _path(path):
+    words = []
+    for entry in path:
+        if isinstance(entry, Reference):
+            words.append(_name(entry.component) + (f".{_name(entry.connector)}" if entry.connector else ""))
+        elif isinstance(entry, Point):
+            words.append(_point((entry.x, entry.y)))
+        elif isinstance(entry, Branch):
+            words.append(f"({_path(entry.path)})")
+        else:
+            raise ValueError(f"{entry!r} is no twig entry")
+    return " ".join(words)
+
+
+def _term(term):
+    if isinstance(term, Chain):
+        return f"({_chain(term)})"
+    if isinstance(term, Edge):
+        return term.keyword
+    if isinstance(term, Coordinate):
+        return str(term.value)
+    if isinstance(term, Field):
+        text = _name(term.component) + (f".{term.axis}" if term.axis else "")
+        if term.displacement is not None:
+            text += f"+{term.displacement}" if term.displacement >= 0 else str(term.displacement)
+        return text
+    raise ValueError(f"{term!r} is no constraint term")
+
+
+def _chain(chain):
+    text = _term(chain.terms[0])
+    for operator, term in zip(chain.operators, chain.terms[1:]):
+        text += f" {operator} {_term(term)}"
+    return text
+
+
+def _cell(cell, depth):
+    indent, inner = STEP * depth, STEP * (depth + 1)
+    lines = [f"{indent}{cell.kind} {_name(cell.name)} {cell.scale[0]} {cell.scale[1]}"]
+    for child in cell.cells:
+        lines += _cell(child, depth + 1)
+
+    lines.append(f"{indent}COMPONENTS")
+    for group in cell.groups:
+        declarations = []
+        for component in group.components:
+            text = _name(component.name)
+            if component.orientation:
+                orientation = component.orientation
+                text += f" {orientation.mirror} {orientation.x} {orientation.y}"
+            declarations.append(f"{text} {_point(component.point)}")
+        type_name = group.type if group.type in ("POINT", "CONNECTOR") else _name(group.type)
+        lines.append(f"{inner}{type_name}{_params(group.params)}: {', '.join(declarations)};")
+
+    lines.append(f"{indent}TWIGS")
+    for twig in cell.twigs:
+        name = f"{_name(twig.name)} " if twig.name else ""
+        lines.append(f"{inner}{_name(twig.color)}{_params(twig.params)}: {name}= {_path(twig.path)};")
+
+    lines.append(f"{indent}CONSTRAINTS")
+    for constraint in cell.constraints:
+        lines.append(f"{inner}{_chain(constraint.chain)};")
+    lines.append(f"{indent}END")
+    return lines
+
+
+def write(cells):
+    return "".join(line + "\n" for cell in cells for line in _cell(cell, 0))
