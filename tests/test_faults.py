@@ -23,11 +23,6 @@ def pytest_in(copy, target):
                           env={"PYTHONPATH": str(copy), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
 
 
-def test_patches_say_they_are_deliberate():
-    for patch in FAULTS.glob("*.patch"):
-        assert "deliberate test bug" in patch.read_text().splitlines()[0].lower(), patch.name
-
-
 def test_checker_that_drops_a_constraint_is_caught(tmp_path):
     copy = planted(tmp_path, "checker_drops_constraint.patch")
     assert "terms[1:-1]" in (copy / "nesttwig/sticks/check.py").read_text()

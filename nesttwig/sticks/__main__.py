@@ -6,14 +6,9 @@ import sys
 from nesttwig.tech.nmos import NMOS
 
 from . import SticksError, read_file, solve, violations, write
+from .model import walk
 
 TECHNOLOGIES = {"nmos": NMOS}
-
-
-def every(cells):
-    for cell in cells:
-        yield cell
-        yield from every(cell.cells)
 
 
 def main(argv=None):
@@ -27,13 +22,13 @@ def main(argv=None):
     for path in args.files:
         try:
             cells = read_file(path, TECHNOLOGIES[args.technology])
-            for cell in every(cells):
+            for cell in walk(cells):
                 solve(cell)
         except (OSError, SticksError) as error:
             print(f"error: {error}")
             faults += 1
             continue
-        for cell in every(cells):
+        for cell in walk(cells):
             broken = violations(cell)
             for violation in broken:
                 print(f"{path}: cell {cell.path()}: {violation}")

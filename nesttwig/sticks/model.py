@@ -141,3 +141,10 @@ class Cell:
             names.append(cell.name)
             cell = cell.parent
         return "/".join(reversed(names))
+
+
+def walk(cells):
+    """Every cell of a list and every cell defined inside them, outer cells first."""
+    for cell in cells:
+        yield cell
+        yield from walk(cell.cells)

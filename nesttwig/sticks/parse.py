@@ -8,8 +8,10 @@ technology, and every twig and constraint must name components and connectors th
 
 from pathlib import Path
 
+from nesttwig.tech import TechnologyError
+
 from .model import (EDGES, Branch, Cell, Chain, Component, ComponentGroup, Constraint, Coordinate, Edge, Field,
-                    Orientation, Place, Point, Reference, Twig)
+                    Orientation, Place, Point, Reference, Twig, walk)
 from .scan import SticksError, scan
 
 OPERATORS = ("<", ">", "=")
@@ -276,11 +278,6 @@ def _resolve(cells, technology, source):
     def fail(message, place):
         raise SticksError(message, place.line if place else None, place.column if place else None, source)
 
-    def every(scope):
-        for cell in scope:
-            yield cell
-            yield from every(cell.cells)
-
     def unique(scope):
         seen = {}
         for cell in scope:
@@ -298,13 +295,13 @@ def _resolve(cells, technology, source):
         return next((top for top in cells if top.name == name), None)
 
     unique(cells)
-    for cell in every(cells):
+    for cell in walk(cells):
         unique(cell.cells)
 
-    for cell in every(cells):
+    for cell in walk(cells):
         names, groups = {}, {}
         for group in cell.groups:
-            _resolve_group(cell, group, lookup, every(cells), technology, fail)
+            _resolve_group(cell, group, lookup, walk(cells), technology, fail)
             for component in group.components:
                 groups[component.name] = group
                 if component.name in names:
@@ -339,7 +336,7 @@ def _resolve(cells, technology, source):
     _no_recursion(cells, fail)
 
 
-def _resolve_group(cell, group, lookup, every, technology, fail):
+def _resolve_group(cell, group, lookup, all_cells, technology, fail):
     if cell.kind == "MACRO" and group.type != "CONNECTOR":
         fail(f"MACRO {cell.name} may declare only connectors, not {group.type}", group.place)
     if group.type == "POINT":
@@ -362,7 +359,7 @@ def _resolve_group(cell, group, lookup, every, technology, fail):
     if technology is not None and technology.knows(group.type):
         group.connectors = _technology_check(lambda: technology.component(group.type, group.params), group.place, fail)
         return
-    elsewhere = next((other for other in every if other.name == group.type), None)
+    elsewhere = next((other for other in all_cells if other.name == group.type), None)
     if elsewhere is not None:
         fail(f"cell {group.type} is defined inside {elsewhere.parent.path()} and can't be used in {cell.path()}",
              group.place)
@@ -371,7 +368,6 @@ def _resolve_group(cell, group, lookup, every, technology, fail):
 
 
 def _technology_check(call, place, fail):
-    from nesttwig.tech import TechnologyError
     try:
         return call()
     except TechnologyError as error:
@@ -387,14 +383,9 @@ def _references(path):
 
 
 def _no_recursion(cells, fail):
-    def every(scope):
-        for cell in scope:
-            yield cell
-            yield from every(cell.cells)
-
     # depth-first with an explicit stack, since a chain of instances may be long
     done = set()
-    for start in every(cells):
+    for start in walk(cells):
         if id(start) in done:
             continue
         trail, stack = [start], [iter(start.groups)]

@@ -9,7 +9,6 @@ class Technology:
     """What a technology part tells the Sticks reader. Subclasses fill in the tables."""
 
     name = ""
-    twig_colors = ()
 
     def knows(self, component_type):
         raise NotImplementedError
@@ -27,9 +26,9 @@ class Technology:
 
 def integers(params, what):
     if params is None or any(not isinstance(value, int) or isinstance(value, bool) for value in params):
-        raise TechnologyError(f"{what} takes whole numbers, not {_shown(params)}")
+        raise TechnologyError(f"{what} takes whole numbers, not {shown(params)}")
     return list(params)
 
 
-def _shown(params):
+def shown(params):
     return "nothing" if params is None else "(" + " ".join(str(value) for value in params) + ")"

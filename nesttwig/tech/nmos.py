@@ -4,7 +4,7 @@ Numbers in the parameters are in the cell's own units. Paths are lists of x y pa
 the gate connector of the transistor.
 """
 
-from . import Technology, TechnologyError, _shown, integers
+from . import Technology, TechnologyError, shown, integers
 
 TRANSISTOR = ("source", "drain", "gate")
 COMPONENTS = {
@@ -23,7 +23,6 @@ CONNECTOR_TYPES = ("input", "output")
 
 class Nmos(Technology):
     name = "NMOS"
-    twig_colors = COLORS
 
     def knows(self, component_type):
         return component_type in COMPONENTS
@@ -33,13 +32,13 @@ class Nmos(Technology):
             raise TechnologyError(f"{component_type} is no component of the NMOS technology")
         if component_type in ("NCON", "NBUT", "NBUR"):
             if params:
-                raise TechnologyError(f"{component_type} takes no parameters, not {_shown(params)}")
+                raise TechnologyError(f"{component_type} takes no parameters, not {shown(params)}")
             return ()
 
         values = integers(params, component_type)
         if component_type in ("NTRN", "NDTR", "NRES"):
             if len(values) != 2 or min(values) <= 0:
-                raise TechnologyError(f"{component_type} takes a positive width and length, not {_shown(params)}")
+                raise TechnologyError(f"{component_type} takes a positive width and length, not {shown(params)}")
         elif component_type == "NDEP":
             _path(component_type, values[1:])
             _width(component_type, values)
@@ -53,7 +52,7 @@ class Nmos(Technology):
     def connector(self, params):
         kinds = list(params or ())
         if not kinds or any(kind not in CONNECTOR_TYPES for kind in kinds) or len(set(kinds)) < len(kinds):
-            raise TechnologyError(f"an NMOS connector is input, output or both, not {_shown(params)}")
+            raise TechnologyError(f"an NMOS connector is input, output or both, not {shown(params)}")
 
     def twig(self, color, params):
         if color not in COLORS:
@@ -61,7 +60,7 @@ class Nmos(Technology):
         if params is not None:
             width = integers(params, f"a {color} twig")
             if len(width) != 1 or width[0] <= 0:
-                raise TechnologyError(f"a {color} twig takes one positive width, not {_shown(params)}")
+                raise TechnologyError(f"a {color} twig takes one positive width, not {shown(params)}")
 
 
 def _width(component_type, values):
