@@ -3,8 +3,9 @@ Cells
 
 nest-twig's row cells share the template of doc/template.rst and the supply pins VPWR, VGND, VPB
 and VNB (the tap cell has VPWR and VGND only). Devices are nfet_g5v0d10v5 and pfet_g5v0d10v5 with
-L = 0.50 um. Each cell has a stick file, a hand-written CDL and a Verilog model in cells/NAME,
-beside the generator that draws it until the compactor exists.
+L = 0.50 um. Each cell has a stick file, a hand-written CDL and a Verilog model in cells/NAME.
+The compactor draws a CELL from its stick file (doc/compactor.rst), and a generator beside the
+stick file draws a MACRO.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +19,7 @@ beside the generator that draws it until the compactor exists.
      - Y = !A
      - 3
      - n 0.65, p 1.70
-     - drawn by cells/ne_inv_1/ne_inv_1.py from components of the SKY130 part
+     - compacted from cells/ne_inv_1/ne_inv_1.sticks
    * - ne_conb_1
      - HI = 1, LO = 0
      - 5

@@ -66,8 +66,8 @@ relations that the cell's edges imply. A cycle of equalities alone has weight ze
 two values. By default it takes the suggested places of the file. Each low edge then stands at
 the greatest and each high edge at the least place that its relations to those places and to
 numbers allow, which is the bounding box of the places unless a statement says more
-(``LEFT < p.X``, ``RIGHT = 480``).
-The compactor will hand it the compacted places and the cell box.
+(``LEFT < p.X``, ``RIGHT = 480``). The layout check of the build hands it the places that it reads
+from a compacted cell's .mag and the cell box (doc/compactor.rst).
 
 ``reach`` reports the first twig that names a connector which its colour can't join, with the
 twig reference's place. The technology part says which colours reach each connector. In the
@@ -122,7 +122,7 @@ example.
      - none
 
 Its connectors are typed input, output or both, and its twig colours are Diffusion, Poly and
-Metal, each with an optional width. The SKY130 part follows with the compactor.
+Metal, each with an optional width. Our own cells use the SKY130 part (doc/technology.rst).
 
 Tests and the planted fault
 ---------------------------

@@ -138,10 +138,9 @@ moved down and left onto the 5 nm grid, and a twig on the connector gives the pi
 nesttwig/layout/macro.py reads both sides, and tests/test_cell_sticks.py holds every MACRO equal to
 its generator's drawing, while a MACRO one site wider must differ.
 
-ne_inv_1 has its stick diagram in cells/ne_inv_1/ne_inv_1.sticks. Its places are those of the
-layout, and its generator draws the two devices and the gate contact from this part, so signoff's
-drc and lvs judge the shapes of one-finger devices and of PC. No built cell has a device of two or
-more fingers yet (signoff/pending).
+ne_inv_1 is a CELL, which the compactor draws from cells/ne_inv_1/ne_inv_1.sticks
+(doc/compactor.rst), so signoff's drc and lvs judge the shapes of one-finger devices and of PC in
+the library. No library cell has a device of two or more fingers yet (signoff/pending).
 
 Rule table
 ----------

@@ -139,6 +139,6 @@ Checks
 
 tests/test_template.py compares every rule value with the deck text, and fails when any value is
 moved by one 5 nm grid step. It also checks the bands against each other (the HVI band holds the
-n-well band, the HVNTM band holds the n-channel region) and every generator's drawing against the
-bands. The layouts themselves are judged by `signoff run signoff/ne.toml` (drc, abutment, lvs, pex,
+n-well band, the HVNTM band holds the n-channel region) and every cell's drawing, compacted or
+generated, against the bands. The layouts themselves are judged by `signoff run signoff/ne.toml` (drc, abutment, lvs, pex,
 lef and original).

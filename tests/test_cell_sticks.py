@@ -17,7 +17,7 @@ def sticks(name):
 
 
 def drawn(name):
-    return macro.from_drawing(build.generator(name).draw())
+    return macro.from_drawing(build.draw(name)[0])
 
 
 def edited(name, old, new):
@@ -39,7 +39,7 @@ def test_macro_matches_its_drawing(name):
 
 
 def test_every_cell_has_a_stick_file():
-    assert sorted(path.parent.name for path in (ROOT / "cells").glob("*/*.sticks")) == sorted(build.GENERATORS)
+    assert sorted(path.parent.name for path in (ROOT / "cells").glob("*/*.sticks")) == sorted(build.CELLS)
 
 
 @pytest.mark.parametrize("old, new, found", [
@@ -133,10 +133,10 @@ def test_inverter_round_trip(inverter):
     assert read(write([inverter]), SKY130) == [inverter]
 
 
-def test_inverter_places_are_those_of_its_drawing(inverter):
-    drawing = build.generator("ne_inv_1").draw()
+def test_inverter_drawing_holds_its_components_at_their_compacted_places():
+    drawing, result = build.draw("ne_inv_1")
     painted = set(drawing.paint)
-    for group in inverter.groups:
+    for group in result.cell.groups:
         if group.type == "CONNECTOR":
             continue
         for component in group.components:
@@ -145,10 +145,11 @@ def test_inverter_places_are_those_of_its_drawing(inverter):
                 assert (layer, (box[0] + x, box[1] + y, box[2] + x, box[3] + y)) in painted, (component.name, layer)
 
 
-def test_inverter_connectors_are_its_pins(inverter):
+def test_inverter_connectors_are_its_pins():
+    result = build.draw("ne_inv_1")[1]
     pins = drawn("ne_inv_1").pins
     connectors = {component.name: (5 * component.point[0], 5 * component.point[1], group.params[0])
-                  for group in inverter.groups if group.type == "CONNECTOR" for component in group.components}
+                  for group in result.cell.groups if group.type == "CONNECTOR" for component in group.components}
     assert connectors == {name: (pin.x, pin.y, pin.kind) for name, pin in pins.items()}
 
 

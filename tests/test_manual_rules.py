@@ -14,12 +14,12 @@ LICON9 = rule("licon.9")
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("built")
-    return {name: build.build(name, folder)[1] for name in build.GENERATORS}, folder
+    return {name: build.build(name, folder)[1] for name in build.CELLS}, folder
 
 
 def moved_contacts(top):
     """ne_inv_1 with its poly contact raised so that the cut's top edge lies at top."""
-    drawing = build.generator("ne_inv_1").draw()
+    drawing = build.draw("ne_inv_1")[0]
     [cut] = drawing.boxes("pc")
     step = top - cut[3]
     paint = [(layer, (box[0], box[1] + step, box[2], box[3] + step)) if layer == "pc" else (layer, box)

@@ -8,7 +8,7 @@ from nesttwig.layout import build, stream, template as t
 
 @pytest.fixture(scope="module")
 def drawings():
-    return {name: build.generator(name).draw() for name in build.GENERATORS}
+    return {name: build.draw(name)[0] for name in build.CELLS}
 
 
 def band(layer, bands=t.BANDS):

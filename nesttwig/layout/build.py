@@ -1,5 +1,7 @@
-"""Build row cells from their generators: Magic paints the .mag, GDS and LEF, then the stream step
-adds the template's bands. Usage: python -m nesttwig.layout.build [--build DIR] CELL ...
+"""Build row cells: the compactor draws a CELL from its stick file and a generator draws a MACRO,
+Magic paints the .mag, GDS and LEF, and the stream step adds the template's bands. A compacted
+cell's stick file is written back with the compacted places, and its .mag is read back and held
+to every constraint of the stick file. Usage: python -m nesttwig.layout.build [--build DIR] CELL ...
 """
 
 import argparse
@@ -9,11 +11,17 @@ from pathlib import Path
 
 from nesttwig.tech.rules import rule
 
-from . import magic, manual, stream, template as t
+from nesttwig.sticks import SticksError, read_file, write
+from nesttwig.tech.sky130 import SKY130
+
+from . import compact, magic, magread, manual, stream, template as t
 
 ROOT = Path(__file__).resolve().parents[2]
 
-GENERATORS = {name: f"cells/{name}/{name}.py" for name in ("ne_tapvpwrvgnd_1", "ne_fill_1", "ne_conb_1", "ne_inv_1")}
+# MACROs, drawn by generators, and CELLs, compacted from their stick files
+GENERATORS = {name: f"cells/{name}/{name}.py" for name in ("ne_tapvpwrvgnd_1", "ne_fill_1", "ne_conb_1")}
+COMPACTED = ("ne_inv_1",)
+CELLS = (*GENERATORS, *COMPACTED)
 
 TAP_CELLS = {"ne_tapvpwrvgnd_1"}
 
@@ -50,11 +58,51 @@ def generator(name):
     return module
 
 
-def build(name, folder):
-    drawing = generator(name).draw()
+def sticks(name):
+    return ROOT / "cells" / name / f"{name}.sticks"
+
+
+def draw(name):
+    """The drawing of a cell, and for a compacted cell the compactor's result."""
+    if name in GENERATORS:
+        drawing, result = generator(name).draw(), None
+    elif name in COMPACTED:
+        path = sticks(name)
+        if not path.is_file():
+            raise BuildError(f"the stick file of {name} is missing: {path}")
+        try:
+            result = compact.compact_file(path, name)
+        except (compact.CompactError, SticksError) as error:
+            raise BuildError(f"{name}: {error}") from None
+        drawing = result.drawing
+    else:
+        raise BuildError(f"no generator or stick file for a cell named {name}; known cells: {', '.join(sorted(CELLS))}")
     if drawing.name != name:
-        raise BuildError(f"the generator of {name} drew a cell named {drawing.name}")
-    return build_drawing(drawing, folder)
+        raise BuildError(f"the drawing of {name} is of a cell named {drawing.name}")
+    return drawing, result
+
+
+def build(name, folder):
+    drawing, result = draw(name)
+    mag, gds, lef = build_drawing(drawing, folder)
+    if result is not None:
+        written = Path(folder) / "sticks" / f"{name}.sticks"
+        written.parent.mkdir(parents=True, exist_ok=True)
+        written.write_text(f"[ {name} with the places that nesttwig.layout.compact gave it ]\n" + write([result.cell]))
+        check_layout(name, mag)
+    return mag, gds, lef
+
+
+def check_layout(name, mag):
+    """Hold the .mag to every constraint of the cell's stick file."""
+    [cell] = [cell for cell in read_file(sticks(name), SKY130) if cell.name == name]
+    try:
+        broken = magread.check(cell, mag)
+    except magread.MagError as error:
+        raise BuildError(f"{name}: {error}") from None
+    if broken:
+        raise BuildError(f"{name}: {len(broken)} constraint(s) of {sticks(name).relative_to(ROOT)} broken in {mag}: "
+                         + "; ".join(str(violation) for violation in broken))
 
 
 def build_drawing(drawing, folder):

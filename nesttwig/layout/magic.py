@@ -37,6 +37,7 @@ class Drawing:
     height: int
     paint: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+    marks: list = field(default_factory=list)
     symmetry: str = "X Y"
     lef_class: str = "CORE"
     site: str = "ne_site"
@@ -50,6 +51,10 @@ class Drawing:
 
     def port(self, name, layer, box, use="signal", direction="input", abutment=False):
         self.ports.append(Port(name, layer, box, use, direction, abutment))
+
+    def mark(self, name, x, y):
+        """A label at a point on no electrical layer, which names a component of the stick diagram."""
+        self.marks.append((name, x, y))
 
     def boxes(self, layer):
         return [box for kind, box in self.paint if kind == layer]
@@ -76,6 +81,12 @@ class Drawing:
             lines.append(f"port class {port.direction}")
             if port.abutment:
                 lines.append("port shape abutment")
+
+        # Names of the stick diagram's components: sticky labels on comment, which Magic would
+        # otherwise move onto the contact or device below, where they would name a net
+        for name, x, y in self.marks:
+            lines.append(f"box values {um(x)} {um(y)} {um(x)} {um(y)}")
+            lines.append(f"label {name} c -comment")
 
         lines += [
             f"property FIXED_BBOX {{0 0 {self.width // 5} {self.height // 5}}}",

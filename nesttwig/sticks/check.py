@@ -142,15 +142,15 @@ def solve(cell):
     for axis in ("X", "Y"):
         edges = _edges(found, axis)
         nodes = sorted({node for edge in edges for node in edge[:2]} | {LOW[axis], HIGH[axis]})
-        value = _longest(nodes, edges)
+        value = longest_paths(nodes, edges)
         if value is None:
-            raise CircularConstraint(cell, _bellman_ford_cycle(nodes, edges))
+            raise CircularConstraint(cell, positive_cycle(nodes, edges))
         anchor = ORIGIN if ORIGIN in value else LOW[axis]
         places[axis] = {node: place - value[anchor] for node, place in value.items()}
     return places
 
 
-def _longest(nodes, edges):
+def longest_paths(nodes, edges):
     """Longest paths from a source joined to every node by a zero edge, relaxed from a queue that
     starts in depth-first finishing order, so an acyclic graph settles in one sweep. None when a
     path grows to as many edges as there are nodes, which only a positive cycle allows."""
@@ -193,7 +193,7 @@ def _longest(nodes, edges):
     return value
 
 
-def _bellman_ford_cycle(nodes, edges):
+def positive_cycle(nodes, edges):
     """The relations of one positive cycle, found by plain Bellman-Ford, whose predecessor graph
     holds a cycle once a pass still relaxes after as many passes as there are nodes."""
     value, reason = dict.fromkeys(nodes, 0), {}

@@ -91,42 +91,54 @@ class Device:
         }
 
     def shapes(self):
+        return [(layer, box) for layer, box, _ in self.parts()]
+
+    def parts(self):
+        """Every shape with the terminal that it carries: source, drain, gate, or diffusion for the
+        diffusion itself, which spans both."""
         diffusion, contact = DEVICES[self.prefix][2]
         half_width = 5 * self.finger
         half_length = 5 * self.length
         half_cut = rule("licon.1") // 2
         columns = self.columns()
-        shapes = []
+        parts = []
 
         # diffusion, gates and contacted columns
         end = half_cut + rule("licon.5c")
-        shapes.append((diffusion, (columns[0] - end, -half_width, columns[-1] + end, half_width)))
+        parts.append((diffusion, (columns[0] - end, -half_width, columns[-1] + end, half_width), "diffusion"))
         overhang = half_width + rule("poly.8")
         for gate in self.gates():
-            shapes.append(("poly", (gate - half_length, -overhang, gate + half_length, overhang)))
+            parts.append(("poly", (gate - half_length, -overhang, gate + half_length, overhang), "gate"))
         cut = half_width - rule("licon.5c")
         cover = cut + rule("li.5")
-        for x in columns:
-            shapes.append((contact, (x - half_cut, -cut, x + half_cut, cut)))
-            shapes.append(("locali", (x - half_cut, -cover, x + half_cut, cover)))
+        for index, x in enumerate(columns):
+            terminal = ("source", "drain")[index % 2]
+            parts.append((contact, (x - half_cut, -cut, x + half_cut, cut), terminal))
+            parts.append(("locali", (x - half_cut, -cover, x + half_cut, cover), terminal))
         if self.fingers == 1:
-            return shapes
+            return parts
 
         # gates joined above, sources strapped below and drains above
         gates = self.gates()
         bar = (gates[0] - half_length, overhang, gates[-1] + half_length, overhang + rule("poly.1a"))
-        shapes.append(("poly", bar))
+        parts.append(("poly", bar, "gate"))
         near, far = cover + rule("li.3"), cover + rule("li.3") + rule("li.1")
         for first, sign in ((0, -1), (1, 1)):
+            terminal = ("source", "drain")[first]
             joined = columns[first::2]
             if len(joined) < 2:
                 continue
             strap = (joined[0] - half_cut, near, joined[-1] + half_cut, far)
-            shapes.append(("locali", strap if sign > 0 else (strap[0], -far, strap[2], -near)))
+            parts.append(("locali", strap if sign > 0 else (strap[0], -far, strap[2], -near), terminal))
             for x in joined:
                 reach = (x - half_cut, cover, x + half_cut, near)
-                shapes.append(("locali", reach if sign > 0 else (reach[0], -near, reach[2], -cover)))
-        return shapes
+                parts.append(("locali", reach if sign > 0 else (reach[0], -near, reach[2], -cover), terminal))
+        return parts
+
+    def channels(self):
+        """The box of each gate over the diffusion, in nm from the origin."""
+        half_width, half_length = 5 * self.finger, 5 * self.length
+        return [(gate - half_length, -half_width, gate + half_length, half_width) for gate in self.gates()]
 
 
 def _contact(cut_type, pad_type, pad, cover):
@@ -274,9 +286,16 @@ class Sky130(Technology):
 
     def shapes(self, component_type, orientation=None):
         """(Magic type, box in nm from the origin) for every shape of the component."""
-        found = CONTACTS[component_type][1] if component_type in CONTACTS else device(component_type).shapes()
+        return [(layer, box) for layer, box, _ in self.parts(component_type, orientation)]
+
+    def parts(self, component_type, orientation=None):
+        """(Magic type, box, terminal) for every shape; a contact's shapes carry no terminal."""
+        if component_type in CONTACTS:
+            found = [(layer, box, None) for layer, box in CONTACTS[component_type][1]]
+        else:
+            found = device(component_type).parts()
         move = turn(orientation)
-        return [(layer, turned_box(move, box)) for layer, box in found]
+        return [(layer, turned_box(move, box), terminal) for layer, box, terminal in found]
 
 
 SKY130 = Sky130()

@@ -1,0 +1,184 @@
+Compactor
+=========
+
+The compactor (nesttwig/layout/compact.py) draws a CELL of the SKY130 part on the row-cell
+template. Every component and every point of a twig becomes a node with an x and a y, and every
+shape hangs off one or two nodes at fixed offsets, so each rule between two shapes is a
+difference constraint between nodes. The y places are solved first and the x places after them,
+each by longest paths from the origin, so every node takes the least place that the stick
+diagram's constraints, the twigs and the rule table allow. The width is then rounded up to whole
+sites. The build (nesttwig/layout/build.py) hands the drawing to Magic and the stream step, as for
+the MACRO cells, and ne_inv_1 is the first library cell drawn this way.
+
+.. code-block:: text
+
+   $ .venv/bin/python -m nesttwig.layout.compact cells/ne_inv_1/ne_inv_1.sticks
+   cells/ne_inv_1/ne_inv_1.sticks: ne_inv_1 1.44 um (3 sites) in 0.008 s
+
+Places
+------
+
+The template fixes what every cell shares, and the compactor places the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Component
+     - x
+     - y
+   * - NHV, PHV device
+     - free
+     - centre of its row, 0.90 um (n-channel) or 2.745 um (p-channel); the suggested y is not used
+   * - NDC, PDC, PC, MC, POINT
+     - free
+     - free
+   * - input, output and inout connector
+     - free
+     - free, between the first and last free met1 track (0.555 to 3.515 um)
+   * - VGND, VPWR
+     - the rail's centre
+     - the rail, 0 or 4.07 um
+   * - VNB, VPB
+     - 0.24 um, where the template puts the substrate and well labels
+     - 0 or 4.07 um
+
+A row cell must declare all four supply connectors with the types that the template gives them
+(VPWR and VPB power, VGND and VNB ground). VGND and VPWR stand for their whole rails, so a twig
+that ends on one drops straight onto the rail below its other end, and a constraint may not name
+their X. No twig may join VNB or VPB, which only label the substrate and the well. Devices keep
+their gates along y, so only the orientations N 1 0, N -1 0, M 0 1 and M 0 -1 are drawn.
+
+Each signal connector gets an li1 pin bar, 0.17 um wide and 0.91 um tall, centred on it. Any bar
+of that height holds two met1 tracks with an mcon on each (the tracks are 0.37 um apart and an
+mcon is 0.17 um), so the pin's x and y stay free differences. The bar is the port shape of LEF.
+
+Twigs
+-----
+
+A twig is a path of straight segments between its entries: device connectors, contacts,
+connectors and the points written in the path. Each segment must be horizontal or vertical in the
+suggested places, and the compactor keeps it so (an equality in one axis) and keeps its two ends
+in their suggested order in the other. A segment that is neither is an error that asks for a
+point at the bend. Two entries at one suggested place stay together, which is how two devices
+share a contact column: a diffusion twig of length zero from one device's drain to the next
+device's source.
+
+A segment is drawn as a box of the twig's width that reaches half the width past each end, so
+corners fill. The width is the one written with the twig, else the colour's least width, except
+that a poly twig on a gate is as wide as the gate is long. A narrow poly twig between a gate and
+its poly contact leaves a notch beside the gate that poly.2 forbids, as the first drawing of
+ne_inv_1 showed in signoff's drc.
+
+Rules
+-----
+
+In each pass the compactor adds, for every pair of shapes that come closer than their rule in
+the other axis, an edge that keeps them the rule apart in this axis, in the order that the
+current places give (the suggested places in the y pass, the y pass's places in the x pass). A
+pair that overlaps in both axes is left to the x pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shapes
+     - Rule
+   * - MV diffusion to MV diffusion
+     - diff/tap.15a
+   * - poly to diffusion
+     - poly.4
+   * - poly contact to diffusion
+     - licon.14
+   * - licon to licon
+     - licon.2
+   * - diffusion contact to a gate of another device
+     - licon.11
+   * - poly, li1, mcon, met1 to their own layer
+     - poly.2, li.3, mcon.2, met1.2
+   * - every layer to LEFT and RIGHT
+     - half its spacing (diffusion 0.185 um, as in the template)
+   * - each layer in y
+     - its band: diffusion in its device row, a poly contact's cut under the licon.9 ceiling
+       (1.66 um), poly 0.105 um inside the cell, li1 and met1 clear of the rails of other nets
+
+Shapes of one net on one layer, or diffusion that twigs join, may merge. When two of them face
+each other closer than their rule and no third shape of theirs fills the gap, they are made to
+touch, since the rule forbids the notch as it would forbid a gap between two nets. Poly that
+lies within a gate column of its own device is that gate, so it is free of poly.4 against the
+device's diffusion and against diffusion that the device shares and does not reach past in y.
+Cuts of one net at one suggested place become one cut. Everything else inside a component is the
+technology part's and is not rechecked.
+
+An infeasible cell is a cycle of positive weight. The compactor reports it with every constraint
+and rule on the cycle and its sum, for example for tests/cases/sky130_spacing_under_rule.sticks:
+
+.. code-block:: text
+
+   cell sky130_spacing_under_rule can't be compacted in X: these constraints and rules form a
+   cycle of +5 nm: ma.X+273 = mb.X (statement at 24:1); diff/tap.15a (300 nm) from ma diffusion
+   to mb diffusion
+
+Outputs
+-------
+
+The build writes three things for a compacted cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - build/mag/CELL.mag
+     - Magic's sky130A types, the ports, and a sticky label on comment at the origin of every device,
+       contact and POINT, which names it and stays out of the extraction and the GDS
+   * - build/gds/CELL.gds, build/lef/CELL.lef
+     - as for every cell (doc/template.rst)
+   * - build/sticks/CELL.sticks
+     - the stick file written back with the compacted places as its suggested places
+
+The build then reads the .mag back with nesttwig/layout/magread.py and tests every constraint of
+the source stick file on the places it finds. A transistor is found by its gates and takes the
+centre of their span, a contact by its cut, a connector by the centre of its port label and a
+POINT by its label. The labels only say which object is which. A constraint that the layout
+breaks stops the build, so `make cells` runs this check on every compacted cell in CI.
+
+Cases
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - tests/cases
+     - What it holds
+   * - sky130_two_inverters.sticks
+     - two inverters, the first turned half a turn, sharing one source column to each rail
+   * - sky130_inverter_gate.sticks
+     - the input path of a multiplexer: an inverter sharing its drains' diffusion with a
+       transmission gate, whose p-channel gate comes down into the gap and across the output column
+   * - sky130_three_fingers.sticks
+     - an open-drain pull-down of three fingers of 0.42 um, its first gate brought out to a contact
+   * - sky130_spacing_under_rule.sticks
+     - two pull-downs tied one grid step closer than diff/tap.15a allows, which can't be compacted
+
+doc/compactor_benchmark.rst gives each case's width and compaction time, with ne_inv_1 beside the
+width that its generator drew. studies/compactor_cases.sh builds the three cases that can be
+compacted, with their hand-written CDL in tests/cases, and runs signoff's drc, abutment, lvs, pex
+and lef on them beside the tap cell. On commit STUDYCOMMIT all five passed, so the part's shapes of
+a three-finger device have passed drc and lvs once, in a case and not in a library cell.
+tests/test_compact.py holds the compactor's tests and tests/test_magread.py the reader's.
+
+Limits
+------
+
+- Instances of other cells are refused. The nested cell of ne_mux2_1's data path is the next step.
+- Two devices of different widths can't share a contact column. Their cuts differ in length and
+  would overlap without being one cut, which licon.2 forbids, and the wider diffusion would reach
+  under the narrower device's poly (poly.4). The compactor reports such a cell as infeasible,
+  and a width step needs a column that the part does not draw yet.
+- An n-channel device of fingers wider than 0.57 um puts its source strap closer than li.3
+  to the VGND li1 rail, which makes a notch that no place mends. With 0.65 um fingers
+  (NHV_W195_F3) the strap stands 0.13 um above the rail and the compactor reports the notch.
+- Pairs are ordered by the suggested places, so a suggestion that puts a contact above a device's
+  li1 where it should stand beside it can make a feasible cell infeasible. Suggestions must show
+  the intended topology.
+- The compactor does not judge its own output beyond the stick diagram's constraints. signoff's
+  drc, abutment and lvs do.

@@ -1,0 +1,698 @@
+"""Compactor: a stick diagram of the SKY130 part to a drawing on the row-cell template.
+
+Every component and twig vertex is a node with an x and a y, and every shape hangs off nodes at
+fixed offsets, so each rule of the table between two shapes becomes a difference constraint. The
+template fixes y for the rails, the bands and the two device rows. One pass solves y and then one
+solves x, each by longest paths from the origin over the stick diagram's own constraints, the
+twigs' straightness and the spacings between shapes that face each other in the other axis,
+ordered as the suggested places order them. The width is then rounded up to whole sites.
+"""
+
+import copy
+import math
+import sys
+from dataclasses import dataclass
+from fractions import Fraction
+from pathlib import Path
+
+from nesttwig.sticks import read_file, reach
+from nesttwig.sticks.check import ORIGIN, longest_paths, positive_cycle, relations
+from nesttwig.sticks.model import Branch, Point, Reference
+from nesttwig.sticks.parse import references
+from nesttwig.tech.rules import rule
+from nesttwig.tech.sky130 import COLORS, CONTACTS, SKY130, device, turn, turned_box
+
+from . import parts, template as t
+
+
+class CompactError(Exception):
+    pass
+
+
+AXES = ("X", "Y")
+LOW = {"X": "LEFT", "Y": "BOTTOM"}
+HIGH = {"X": "RIGHT", "Y": "TOP"}
+OTHER = {"X": "Y", "Y": "X"}
+SIDE = {"X": (0, 2), "Y": (1, 3)}
+
+# template: rails and body labels, device rows
+RAILS = {"VGND": ("ground", 0), "VPWR": ("power", t.HEIGHT)}
+BODIES = {"VNB": ("ground", 0), "VPB": ("power", t.HEIGHT)}
+ROWS = {"NHV": (t.NDIFF_BOTTOM + t.NDIFF_TOP) // 2, "PHV": (t.PDIFF_BOTTOM + t.PDIFF_TOP) // 2}
+DIRECTIONS = {"input": "input", "output": "output", "inout": "bidirectional"}
+
+# signal pins: an li1 bar that holds two met1 tracks with an mcon on each wherever it stands
+PIN_HALF_WIDTH = rule("li.1") // 2
+PIN_HALF_HEIGHT = t.MET1_PITCH + rule("mcon.1") // 2
+
+CUTS = ("mvndc", "mvpdc", "pc", "mcon")
+DIFFUSIONS = ("mvndiff", "mvpdiff")
+CONDUCTORS = ("poly", "locali", "metal1")
+
+
+def _spacings():
+    table = {}
+
+    def add(first, second, name):
+        table[(first, second)] = table[(second, first)] = name
+
+    for first in DIFFUSIONS:
+        for second in DIFFUSIONS:
+            add(first, second, "diff/tap.15a")
+        add("poly", first, "poly.4")
+        add("pc", first, "licon.14")
+    for first in ("mvndc", "mvpdc", "pc"):
+        for second in ("mvndc", "mvpdc", "pc"):
+            add(first, second, "licon.2")
+    add("gate", "mvndc", "licon.11")
+    add("gate", "mvpdc", "licon.11")
+    add("poly", "poly", "poly.2")
+    add("locali", "locali", "li.3")
+    add("mcon", "mcon", "mcon.2")
+    add("metal1", "metal1", "met1.2")
+    return table
+
+
+SPACINGS = _spacings()
+
+# x: distance from each cell edge, half of the layer's spacing so that any neighbour keeps it
+EDGE_MARGINS = {
+    "mvndiff": t.DIFF_EDGE, "mvpdiff": t.DIFF_EDGE, "poly": rule("poly.2") // 2, "locali": rule("li.3") // 2,
+    "metal1": rule("met1.2") // 2, "mcon": rule("mcon.2") // 2,
+    "mvndc": rule("licon.2") // 2, "mvpdc": rule("licon.2") // 2, "pc": rule("licon.2") // 2,
+}
+
+# y: the band that each layer must stay in
+REGIONS = {
+    "mvndiff": (t.NDIFF_BOTTOM, t.NDIFF_TOP),
+    "mvpdiff": (t.PDIFF_BOTTOM, t.PDIFF_TOP),
+    "mvndc": (t.NDIFF_BOTTOM, t.NDIFF_TOP),
+    "mvpdc": (t.PDIFF_BOTTOM, t.PDIFF_TOP),
+    "pc": (None, t.POLY_CONTACT_TOP),
+    "poly": (rule("poly.2") // 2, t.HEIGHT - rule("poly.2") // 2),
+    "locali": (-t.LI_RAIL_HALF, t.HEIGHT + t.LI_RAIL_HALF),
+    "mcon": (-rule("mcon.1") // 2, t.HEIGHT + rule("mcon.1") // 2),
+    "metal1": (-t.RAIL_WIDTH // 2, t.HEIGHT + t.RAIL_WIDTH // 2),
+}
+
+
+@dataclass
+class Reason:
+    """Why an edge of a constraint graph exists, for the report of an infeasible cell."""
+
+    text: str
+
+    def describe(self):
+        return self.text
+
+
+@dataclass
+class Vertex:
+    anchor: dict        # axis: (node, offset in nm)
+    what: str
+
+
+@dataclass
+class Shape:
+    layer: str
+    low: dict           # axis: (node, offset) of the low edge
+    high: dict
+    owner: str          # component or twig that draws it
+    net: object = None
+    group: object = None        # diffusion group
+    what: str = ""
+    rail: bool = False          # spans the whole width; judged in y only
+
+
+@dataclass
+class Compacted:
+    cell: object        # the stick cell with the compacted places as its suggestions
+    drawing: object
+    places: dict        # component: (x, y) in nm
+    width: int          # nm
+
+
+class _Sets:
+    """Union-find over hashable keys."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, key):
+        self.parent.setdefault(key, key)
+        root = key
+        while self.parent[root] != root:
+            root = self.parent[root]
+        while self.parent[key] != root:
+            self.parent[key], key = root, self.parent[key]
+        return root
+
+    def join(self, first, second):
+        self.parent[self.find(first)] = self.find(second)
+
+
+class _Compactor:
+    def __init__(self, cell):
+        if cell.kind != "CELL":
+            raise CompactError(f"{cell.name} is a {cell.kind}; its generator draws it")
+        self.cell = cell
+        # the template's places lie on the 5 nm grid, and the write-back must be able to name them
+        unit = Fraction(10 * cell.scale[0], cell.scale[1])
+        if unit.denominator != 1 or t.GRID % unit:
+            raise CompactError(f"cell {cell.name}: one unit of scale {cell.scale[0]} {cell.scale[1]} is {float(unit):g} nm, "
+                               f"and the template's places need a unit that divides the {t.GRID} nm grid")
+        self.unit = int(unit)
+        self.kinds = {}         # component: device, contact, pin, rail, body, point
+        self.groups = {}
+        self.anchors = {}       # component: axis: (node, offset)
+        self.values = {"X": {ORIGIN: 0}, "Y": {ORIGIN: 0}}
+        self.edges = {"X": [], "Y": []}
+        self.shapes = []
+        self.nets = _Sets()
+        self.diffusion = _Sets()
+        self.segments = []
+        self.points = {}        # node: Point of a twig path
+        self.own = {}           # device: its diffusion
+        self.channels = {}      # device: its gates over the diffusion
+        self.gated = {}         # net: devices whose gate it is
+        self.tied = set()       # pairs of cuts that are one cut
+
+        self._components()
+        self._twigs()
+        self._constraints()
+        self._shapes()
+        self._ties()
+
+    # components
+
+    def nm(self, number):
+        return number * self.unit
+
+    def _components(self):
+        for group in self.cell.groups:
+            for component in group.components:
+                name = component.name
+                self.groups[name] = group
+                x, y = (self.nm(value) for value in component.point)
+                if group.cell is not None:
+                    raise CompactError(f"cell {self.cell.name}: {name} is an instance of cell {group.type}, and "
+                                       "instances of cells are not compacted yet")
+                if group.type == "CONNECTOR":
+                    self._connector(name, group.params[0], x, y)
+                elif group.type == "POINT":
+                    self._free(name, "point", x, y)
+                elif group.type in CONTACTS:
+                    self._free(name, "contact", x, y)
+                else:
+                    found = device(group.type)
+                    move = turn(component.orientation)
+                    if move(0, 1)[0] != 0:
+                        raise CompactError(f"cell {self.cell.name}: {name} is turned so that its gates run along x; "
+                                           "every device of a row keeps its gates along y")
+                    self.kinds[name] = "device"
+                    self.anchors[name] = {"X": (name, 0), "Y": (ORIGIN, ROWS[found.prefix])}
+                    self.values["X"][name] = x
+
+        missing = [name for name in (*RAILS, *BODIES) if self.kinds.get(name) not in ("rail", "body")]
+        if missing:
+            raise CompactError(f"cell {self.cell.name} lacks the supply connector(s) {', '.join(missing)}; "
+                               "every row cell has VPWR, VGND, VPB and VNB")
+
+    def _free(self, name, kind, x, y):
+        self.kinds[name] = kind
+        self.anchors[name] = {"X": (name, 0), "Y": (name, 0)}
+        self.values["X"][name] = x
+        self.values["Y"][name] = y
+
+    def _connector(self, name, kind, x, y):
+        if kind in DIRECTIONS:
+            self._free(name, "pin", x, y)
+            return
+        for kinds, role in ((RAILS, "rail"), (BODIES, "body")):
+            if name in kinds:
+                if kinds[name][0] != kind:
+                    raise CompactError(f"cell {self.cell.name}: {name} is a {kind} connector; the template makes it "
+                                       f"{kinds[name][0]}")
+                self.kinds[name] = role
+                fixed = t.LI1_OFFSET if role == "body" else None
+                self.anchors[name] = {"X": (ORIGIN, fixed), "Y": (ORIGIN, kinds[name][1])}
+                return
+        raise CompactError(f"cell {self.cell.name}: the template has no rail or well for the {kind} connector {name}; "
+                           f"it has {', '.join((*RAILS, *BODIES))}")
+
+    # twigs
+
+    def _vertex(self, entry, twig_index, count):
+        if isinstance(entry, Point):
+            node = f"twig {twig_index + 1} point {count}"
+            self._free(node, "vertex", self.nm(entry.x), self.nm(entry.y))
+            self.points[node] = entry
+            return Vertex(self.anchors[node], f"point {entry.x},{entry.y}"), ("point", node)
+
+        name, connector = entry.component, entry.connector
+        kind = self.kinds[name]
+        if kind == "body":
+            raise CompactError(f"cell {self.cell.name}: a twig joins {name}, which only labels the "
+                               f"{'substrate' if name == 'VNB' else 'n-well'}")
+        if kind == "rail":
+            return None, ("net", name)
+        if kind == "device":
+            group = self.groups[name]
+            dx, dy = SKY130.places(group.type, self.component(name).orientation)[connector]
+            x_node, x_offset = self.anchors[name]["X"]
+            y_node, y_offset = self.anchors[name]["Y"]
+            return (Vertex({"X": (x_node, x_offset + dx), "Y": (y_node, y_offset + dy)}, f"{name}.{connector}"),
+                    ("terminal", name, connector))
+        return Vertex(self.anchors[name], name), (("net", name) if kind == "pin" else name)
+
+    def component(self, name):
+        return self.cell.components()[name]
+
+    def _twigs(self):
+        for index, twig in enumerate(self.cell.twigs):
+            key = ("twig", index)
+            width = self.nm(twig.params[0]) if twig.params is not None else self._least_width(twig)
+            where = f"{twig.color} twig{' ' + twig.name if twig.name else ''} at {twig.place}"
+            counter = [0]
+
+            def walk(path, previous):
+                for entry in path:
+                    if isinstance(entry, Branch):
+                        if previous is None:
+                            raise CompactError(f"cell {self.cell.name}: the {where} opens with a branch")
+                        walk(entry.path, previous)
+                        continue
+                    counter[0] += 1
+                    vertex, net = self._vertex(entry, index, counter[0])
+                    self.nets.join(key, net)
+                    rail = entry.component if vertex is None else None
+                    if twig.color in ("ndiff", "pdiff") and isinstance(entry, Reference):
+                        self.diffusion.join(key, entry.component)
+                    current = (vertex, rail)
+                    if previous is not None:
+                        self.segments.append((previous, current, twig, width, where, index))
+                    previous = current
+
+            walk(twig.path, None)
+
+    def _least_width(self, twig):
+        """A poly twig on a gate is as wide as the gate is long, so that it leaves no notch
+        beside the gate; every other twig takes its colour's least width."""
+        lengths = [10 * device(self.groups[reference.component].type).length for reference in references(twig.path)
+                   if reference.connector == "gate" and self.kinds[reference.component] == "device"]
+        if twig.color == "poly" and lengths:
+            return max(lengths)
+        return COLORS[twig.color][1]
+
+    # constraint graph edges
+
+    def edge(self, axis, low, high, weight, text):
+        """low.node + low.offset + weight <= high.node + high.offset"""
+        self.edges[axis].append((low[0], high[0], low[1] + weight - high[1], Reason(text), False))
+
+    def equal(self, axis, first, second, text):
+        self.edge(axis, first, second, 0, text)
+        self.edge(axis, second, first, 0, text)
+
+    def _constraints(self):
+        for axis in AXES:
+            self.values[axis].setdefault(LOW[axis], 0)
+            self.values[axis].setdefault(HIGH[axis], 0)
+            self.equal(axis, (ORIGIN, 0), (LOW[axis], 0), f"{LOW[axis]} is the origin")
+        self.equal("Y", (ORIGIN, t.HEIGHT), ("TOP", 0), f"TOP is the template's height, {t.HEIGHT} nm")
+        self.edge("X", ("LEFT", 0), ("RIGHT", 0), 0, "LEFT <= RIGHT")
+
+        for relation in relations(self.cell):
+            axis = relation.axis
+            low = self._term(relation.low, axis, relation)
+            high = self._term(relation.high, axis, relation)
+            if low is None or high is None:
+                continue
+            step = self.unit if relation.operator == "<" else 0
+            weight = self.nm(relation.low_offset) - self.nm(relation.high_offset) + step
+            text = relation.describe()
+            self.edge(axis, low, high, weight, text)
+            if relation.operator == "=":
+                self.edge(axis, high, low, -weight, text)
+
+    def _term(self, node, axis, relation):
+        if node == ORIGIN or node in (*LOW.values(), *HIGH.values()):
+            return (node, 0)
+        anchor = self.anchors[node][axis]
+        if anchor[1] is None:
+            if relation.place is None:
+                return None
+            raise CompactError(f"cell {self.cell.name}: {relation.describe()} places {node}.X, but {node} stands for "
+                               "its whole rail, whose X is the rail's centre")
+        return anchor
+
+    # shapes
+
+    def _shapes(self):
+        for name, kind in self.kinds.items():
+            if kind == "device":
+                self._device(name)
+            elif kind == "contact":
+                self._contact(name)
+            elif kind == "pin":
+                box = (-PIN_HALF_WIDTH, -PIN_HALF_HEIGHT, PIN_HALF_WIDTH, PIN_HALF_HEIGHT)
+                self._rigid("locali", box, name, self.anchors[name], self.nets.find(("net", name)), f"pin {name}")
+        for segment in self.segments:
+            self._segment(*segment)
+
+        for y, name in ((0, "VGND"), (t.HEIGHT, "VPWR")):
+            net = self.nets.find(("net", name))
+            for layer, half in (("locali", t.LI_RAIL_HALF), ("metal1", t.RAIL_WIDTH // 2)):
+                self.shapes.append(Shape(layer, {"X": (ORIGIN, 0), "Y": (ORIGIN, y - half)},
+                                         {"X": (ORIGIN, 0), "Y": (ORIGIN, y + half)}, name, net,
+                                         what=f"{name} {layer} rail", rail=True))
+
+    def _rigid(self, layer, box, owner, anchor, net, what, group=None):
+        low = {axis: (anchor[axis][0], anchor[axis][1] + box[SIDE[axis][0]]) for axis in AXES}
+        high = {axis: (anchor[axis][0], anchor[axis][1] + box[SIDE[axis][1]]) for axis in AXES}
+        shape = Shape(layer, low, high, owner, net, group, what)
+        self.shapes.append(shape)
+        return shape
+
+    def _device(self, name):
+        group = self.groups[name]
+        orientation = self.component(name).orientation
+        for layer, box, terminal in SKY130.parts(group.type, orientation):
+            if terminal == "diffusion":
+                self.own[name] = self._rigid(layer, box, name, self.anchors[name], None, f"{name} diffusion",
+                                             group=self.diffusion.find(name))
+            else:
+                net = self.nets.find(("terminal", name, terminal))
+                self._rigid(layer, box, name, self.anchors[name], net, f"{name} {terminal} {layer}")
+        gate = self.nets.find(("terminal", name, "gate"))
+        self.gated.setdefault(gate, []).append(name)
+        move = turn(orientation)
+        self.channels[name] = [self._rigid("gate", turned_box(move, box), name, self.anchors[name], gate, f"{name} gate")
+                               for box in device(group.type).channels()]
+
+    def _contact(self, name):
+        net = self.nets.find(name)
+        for layer, box in SKY130.shapes(self.groups[name].type):
+            group = self.diffusion.find(name) if layer in DIFFUSIONS else None
+            self._rigid(layer, box, name, self.anchors[name], net, f"{name} {layer}", group=group)
+
+    def _segment(self, start, end, twig, width, where, index):
+        (first, first_rail), (second, second_rail) = start, end
+        if first is None and second is None:
+            raise CompactError(f"cell {self.cell.name}: the {where} runs from one rail to another")
+
+        # a twig that ends on a rail drops straight onto it
+        if first is None:
+            first = Vertex({"X": second.anchor["X"], "Y": (ORIGIN, RAILS[first_rail][1])}, first_rail)
+        if second is None:
+            second = Vertex({"X": first.anchor["X"], "Y": (ORIGIN, RAILS[second_rail][1])}, second_rail)
+
+        suggested = [{axis: self.suggested(vertex, axis) for axis in AXES} for vertex in (first, second)]
+        same = {axis: suggested[0][axis] == suggested[1][axis] for axis in AXES}
+        if not (same["X"] or same["Y"]):
+            raise CompactError(f"cell {self.cell.name}: the {where} runs from {first.what} to {second.what}, which "
+                               "differ in both x and y in the suggested places; add a point at the bend")
+        text = f"the {where} keeps {first.what} and {second.what}"
+        for axis in AXES:
+            if same[axis]:
+                self.equal(axis, first.anchor[axis], second.anchor[axis], f"{text} in line")
+            else:
+                low, high = (first, second) if suggested[0][axis] < suggested[1][axis] else (second, first)
+                self.edge(axis, low.anchor[axis], high.anchor[axis], 0, f"{text} in order")
+
+        # the segment's box; a path ends half its width past each vertex
+        half = width // 2
+        low, high = {}, {}
+        for axis in AXES:
+            ordered = sorted((first, second), key=lambda vertex: self.suggested(vertex, axis))
+            low[axis] = (ordered[0].anchor[axis][0], ordered[0].anchor[axis][1] - half)
+            high[axis] = (ordered[1].anchor[axis][0], ordered[1].anchor[axis][1] + half)
+        layer = COLORS[twig.color][0]
+        key = ("twig", index)
+        net = self.nets.find(key)
+        group = self.diffusion.find(key) if layer in DIFFUSIONS else None
+        shape = Shape(layer, low, high, f"twig {index + 1}", net, group, what=f"{twig.color} twig at {twig.place}")
+
+        self.shapes.append(shape)
+
+    def suggested(self, vertex, axis):
+        node, offset = vertex.anchor[axis]
+        if node == ORIGIN:
+            return offset
+        return self.values[axis][node] + offset
+
+    def _ties(self):
+        """Cuts of one net that the suggested places put on top of each other become one cut."""
+        cuts = [shape for shape in self.shapes if shape.layer in CUTS]
+        for index, first in enumerate(cuts):
+            for second in cuts[index + 1:]:
+                if first.owner == second.owner or first.layer != second.layer or first.net != second.net:
+                    continue
+                if all(self.span(first, axis) == self.span(second, axis) for axis in AXES):
+                    self.tied.add((id(first), id(second)))
+                    self.tied.add((id(second), id(first)))
+                    for axis in AXES:
+                        self.equal(axis, first.low[axis], second.low[axis],
+                                   f"{first.what} and {second.what} are one cut")
+
+    # passes
+
+    def at(self, anchor, axis):
+        node, offset = anchor
+        return self.values[axis][node] + offset
+
+    def span(self, shape, axis):
+        return self.at(shape.low[axis], axis), self.at(shape.high[axis], axis)
+
+    def joined(self, first, second):
+        """True for two shapes of one layer that may merge: conductors of one net, or diffusion
+        of one group."""
+        if first.layer != second.layer:
+            return False
+        if first.layer in CONDUCTORS:
+            return first.net == second.net
+        return first.layer in DIFFUSIONS and first.group == second.group
+
+    def exempt(self, first, second):
+        """True when no spacing applies between the two shapes."""
+        layers = {first.layer, second.layer}
+        if (id(first), id(second)) in self.tied:
+            return True
+        if layers == {"poly"} | (layers & set(DIFFUSIONS)) and len(layers) == 2:
+            poly, diffusion = (first, second) if first.layer == "poly" else (second, first)
+            return any(self.over_gate(poly, diffusion, name) for name in self.gated.get(poly.net, ()))
+        return False
+
+    def over_gate(self, poly, diffusion, name):
+        """True when the poly lies within a gate column of the device, and the diffusion is the
+        device's own or shares its diffusion without reaching past it in y, so that the poly
+        only crosses the device's own channel."""
+        own = self.own[name]
+        if diffusion is not own:
+            if diffusion.group != own.group:
+                return False
+            low, high = self.span(diffusion, "Y")
+            own_low, own_high = self.span(own, "Y")
+            if low < own_low or own_high < high:
+                return False
+        left, right = self.span(poly, "X")
+        return any(channel_left <= left and right <= channel_right
+                   for channel_left, channel_right in (self.span(channel, "X") for channel in self.channels[name]))
+
+    def pass_(self, axis):
+        other = OTHER[axis]
+        edges = list(self.edges[axis])
+
+        def add(low, high, weight, text):
+            edges.append((low[0], high[0], low[1] + weight - high[1], Reason(text), False))
+
+        # bands and cell edges
+        for shape in self.shapes:
+            if shape.layer == "gate" or shape.rail:
+                continue
+            if axis == "X":
+                margin = EDGE_MARGINS[shape.layer]
+                add(("LEFT", 0), shape.low["X"], margin, f"{shape.what} keeps {margin} nm from LEFT")
+                add(shape.high["X"], ("RIGHT", 0), margin, f"{shape.what} keeps {margin} nm from RIGHT")
+            else:
+                bottom, top = REGIONS[shape.layer]
+                if bottom is not None:
+                    add((ORIGIN, bottom), shape.low["Y"], 0, f"{shape.what} stays above y = {bottom} nm")
+                add(shape.high["Y"], (ORIGIN, top), 0, f"{shape.what} stays below y = {top} nm")
+
+        # signal pins between the first and the last free met1 track
+        tracks = t.met1_tracks()
+        for name, kind in self.kinds.items():
+            if kind == "pin" and axis == "Y":
+                add((ORIGIN, tracks[0]), self.anchors[name]["Y"], 0, f"pin {name} stays on the met1 tracks")
+                add(self.anchors[name]["Y"], (ORIGIN, tracks[-1]), 0, f"pin {name} stays on the met1 tracks")
+
+        # spacings between shapes that face each other
+        shapes = [shape for shape in self.shapes if not (shape.rail and axis == "X")]
+        for index, first in enumerate(shapes):
+            for second in shapes[index + 1:]:
+                name = SPACINGS.get((first.layer, second.layer))
+                if name is None or first.owner == second.owner:
+                    continue
+                space = rule(name)
+                first_low, first_high = self.span(first, other)
+                second_low, second_high = self.span(second, other)
+                if self.joined(first, second):
+                    self.notch(first, second, axis, space, name, add)
+                    continue
+                if self.exempt(first, second):
+                    continue
+                if not (first.rail or second.rail) and max(second_low - first_high, first_low - second_high) >= space:
+                    continue
+                low, high = self.order(first, second, axis)
+                if low is None:
+                    continue
+                add(low.high[axis], high.low[axis], space, f"{name} ({space} nm) from {low.what} to {high.what}")
+
+        nodes = sorted({edge[0] for edge in edges} | {edge[1] for edge in edges} | set(self.values[axis]), key=str)
+        found = longest_paths(nodes, edges)
+        if found is None:
+            cycle = positive_cycle(nodes, edges)
+            total = sum(edge[2] for edge in edges if any(edge[3] is reason for reason in cycle))
+            raise CompactError(f"cell {self.cell.name} can't be compacted in {axis}: these constraints and rules "
+                               f"form a cycle of +{total} nm: " + "; ".join(reason.describe() for reason in cycle))
+        origin = found[ORIGIN]
+        self.values[axis] = {node: value - origin for node, value in found.items()}
+
+    def notch(self, first, second, axis, space, name, add):
+        """Two shapes that may merge, side by side and closer than their spacing, would leave a
+        notch between them that the rule forbids as it forbids a gap, so they are made to touch."""
+        other = OTHER[axis]
+        sides = [self.span(shape, other) for shape in (first, second) if not shape.rail]
+        side_low, side_high = max(low for low, _ in sides), min(high for _, high in sides)
+        if side_high <= side_low:
+            return
+        low, high = self.order(first, second, axis)
+        if low is None:
+            return
+        gap_low, gap_high = self.at(low.high[axis], axis), self.at(high.low[axis], axis)
+        if not 0 < gap_high - gap_low < space:
+            return
+
+        # a third shape that fills the gap leaves no notch
+        for shape in self.shapes:
+            if shape.rail or shape is first or shape is second or not self.joined(shape, first):
+                continue
+            along, across = self.span(shape, axis), self.span(shape, other)
+            if along[0] <= gap_low and gap_high <= along[1] and across[0] <= side_low and side_high <= across[1]:
+                return
+        add(high.low[axis], low.high[axis], 0, f"{name} ({space} nm) notch: {low.what} and {high.what} touch")
+
+    def order(self, first, second, axis):
+        """The pair in the order that the current places give; None in y for a pair that overlaps
+        in both axes, which the x pass separates."""
+        if first.rail or second.rail:
+            rail, shape = (first, second) if first.rail else (second, first)
+            below = self.at(rail.low["Y"], "Y") > 0
+            return (shape, rail) if below else (rail, shape)
+        first_low, first_high = self.span(first, axis)
+        second_low, second_high = self.span(second, axis)
+        if first_high <= second_low:
+            return first, second
+        if second_high <= first_low:
+            return second, first
+        if axis == "Y":
+            return None, None
+        if (first_low + first_high, first.what) <= (second_low + second_high, second.what):
+            return first, second
+        return second, first
+
+    def run(self):
+        self.pass_("Y")
+        self.pass_("X")
+        width = math.ceil(self.values["X"]["RIGHT"] / t.SITE) * t.SITE
+        if width == 0:
+            raise CompactError(f"cell {self.cell.name} has nothing to place")
+        return width
+
+    # results
+
+    def place(self, name, width):
+        anchor = self.anchors[name]
+        x = width // 2 if anchor["X"][1] is None and anchor["X"][0] == ORIGIN else self.at(anchor["X"], "X")
+        return x, self.at(anchor["Y"], "Y")
+
+    def units(self, value):
+        number = Fraction(value, self.unit)
+        if number.denominator != 1:
+            raise CompactError(f"cell {self.cell.name}: {value} nm is no whole number of its units")
+        return int(number)
+
+
+def compact(cell):
+    """Compact a checked stick cell; the cell itself is left as it was."""
+    cell = copy.deepcopy(cell)
+    work = _Compactor(cell)
+    width = work.run()
+
+    drawing = parts.new_cell(cell.name, width // t.SITE)
+    for shape in work.shapes:
+        if shape.layer == "gate" or shape.rail:
+            continue
+        x1, x2 = work.span(shape, "X")
+        y1, y2 = work.span(shape, "Y")
+        drawing.box(shape.layer, x1, y1, x2, y2)
+
+    places = {name: work.place(name, width) for name in work.kinds if work.kinds[name] != "vertex"}
+    for name, kind in work.kinds.items():
+        if kind == "pin":
+            x, y = places[name]
+            box = (x - PIN_HALF_WIDTH, y - PIN_HALF_HEIGHT, x + PIN_HALF_WIDTH, y + PIN_HALF_HEIGHT)
+            direction = DIRECTIONS[work.groups[name].params[0]]
+            drawing.port(name, "locali", box, direction=direction)
+        elif kind in ("device", "contact", "point"):
+            drawing.mark(name, *places[name])
+
+    # write-back: the compacted places become the suggested ones
+    for name, component in cell.components().items():
+        component.point = tuple(work.units(value) for value in places[name])
+    for node, point in work.points.items():
+        point.x, point.y = work.units(work.values["X"][node]), work.units(work.values["Y"][node])
+    return Compacted(cell, drawing, places, width)
+
+
+def compact_file(path, name=None):
+    """Read a stick file and compact its cell of that name (its only top-level cell by default)."""
+    cells = read_file(path, SKY130)
+    reach(cells, SKY130)
+    if name is None:
+        if len(cells) != 1:
+            raise CompactError(f"{path} holds {len(cells)} top-level cells; name the one to compact")
+        return compact(cells[0])
+    found = [cell for cell in cells if cell.name == name]
+    if not found:
+        raise CompactError(f"{path} holds no top-level cell {name}")
+    return compact(found[0])
+
+
+def main(argv=None):
+    import argparse
+    import time
+
+    from nesttwig.sticks import SticksError
+
+    parser = argparse.ArgumentParser(prog="python -m nesttwig.layout.compact",
+                                     description="Compact stick files and print each cell's width.")
+    parser.add_argument("files", nargs="+", type=Path)
+    args = parser.parse_args(argv)
+    status = 0
+    for path in args.files:
+        start = time.perf_counter()
+        try:
+            result = compact_file(path)
+        except (CompactError, SticksError, OSError) as error:
+            print(f"{path}: error: {error}", file=sys.stderr)
+            status = 1
+            continue
+        print(f"{path}: {result.cell.name} {result.width / 1000:.2f} um ({result.width // t.SITE} sites) "
+              f"in {time.perf_counter() - start:.3f} s")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

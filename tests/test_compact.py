@@ -1,0 +1,333 @@
+"""The compactor on the stick cases and ne_inv_1."""
+
+import functools
+
+import pytest
+
+from nesttwig.layout import build, magread, template as t
+from nesttwig.layout.compact import CompactError, compact, compact_file, main
+from nesttwig.sticks import CircularConstraint, SticksError, read, reach, solve, violations, write
+from nesttwig.sticks.model import Branch, Point
+from nesttwig.tech.rules import rule
+from nesttwig.tech.sky130 import COLORS, SKY130, device
+from conftest import CASES, ROOT
+
+UNIT = 5
+INVERTER = ROOT / "cells" / "ne_inv_1" / "ne_inv_1.sticks"
+UNDER_RULE = CASES / "sky130_spacing_under_rule.sticks"
+TWO_INVERTERS = CASES / "sky130_two_inverters.sticks"
+INVERTER_GATE = CASES / "sky130_inverter_gate.sticks"
+THREE_FINGERS = CASES / "sky130_three_fingers.sticks"
+
+# the benchmark's widths
+WIDTHS = {"sky130_two_inverters": 2400, "sky130_inverter_gate": 2880, "sky130_three_fingers": 3840,
+          "ne_inv_1": 3 * t.SITE}
+
+FEASIBLE = {
+    "sky130_two_inverters": (TWO_INVERTERS, ()),
+    "sky130_inverter_gate": (INVERTER_GATE, ()),
+    "sky130_three_fingers": (THREE_FINGERS, ()),
+    "ne_inv_1": (INVERTER, ()),
+    "spacing at its rule": (UNDER_RULE, (("ma.X + 273 = mb.X", "ma.X + 274 = mb.X"),)),
+}
+
+SUPPLIES = "CONNECTOR (power): VPWR 0,814, VPB 0,814; CONNECTOR (ground): VGND 0,0, VNB 0,0;"
+
+
+def edited(path, *changes):
+    text = path.read_text()
+    for old, new in changes:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    cells = read(text, SKY130)
+    reach(cells, SKY130)
+    return cells[0]
+
+
+def stick_cell(name):
+    path, changes = FEASIBLE[name]
+    return edited(path, *changes)
+
+
+@functools.cache
+def compacted(name):
+    return compact(stick_cell(name))
+
+
+def points_cell(constraints):
+    [cell] = read(f"CELL points 1 2 COMPONENTS {SUPPLIES} POINT: p 0,0, q 0,0, r 0,0; TWIGS CONSTRAINTS "
+                  f"BOTTOM = VGND.Y = VNB.Y; TOP = VPWR.Y = VPB.Y; {constraints} END", SKY130)
+    return cell
+
+
+def twig_points(path):
+    for entry in path:
+        if isinstance(entry, Branch):
+            yield from twig_points(entry.path)
+        elif isinstance(entry, Point):
+            yield entry
+
+
+def held_tracks(box):
+    """The met1 tracks on which an mcon fits inside the li1 box."""
+    side = rule("mcon.1")
+    if box[2] - box[0] < side:
+        return []
+    return [y for y in t.met1_tracks() if box[1] + side // 2 <= y <= box[3] - side // 2]
+
+
+# one Magic run each
+
+@pytest.fixture(scope="module")
+def at_rule_mag(tmp_path_factory):
+    mag, _, _ = build.build_drawing(compacted("spacing at its rule").drawing, tmp_path_factory.mktemp("at_rule"))
+    return mag
+
+
+@pytest.fixture(scope="module")
+def inverter_mag(tmp_path_factory):
+    mag, _, _ = build.build("ne_inv_1", tmp_path_factory.mktemp("ne_inv_1"))
+    return mag
+
+
+# spacing at and under its rule
+
+def test_spacing_at_its_rule_leaves_exactly_the_rule():
+    left, right = sorted(compacted("spacing at its rule").drawing.boxes("mvndiff"))
+    assert right[0] - left[2] == rule("diff/tap.15a")
+
+
+def test_spacing_at_its_rule_meets_its_constraints_in_the_built_layout(at_rule_mag):
+    assert magread.check(stick_cell("spacing at its rule"), at_rule_mag) == []
+
+
+def test_gate_one_step_left_breaks_the_spacing_constraint(at_rule_mag, tmp_path):
+    x, y = compacted("spacing at its rule").places["mb"]
+    [channel] = device("NHV_W065").channels()
+    gate = [value // UNIT for value in (x + channel[0], y + channel[1], x + channel[2], y + channel[3])]
+    moved = [gate[0] - 1, gate[1], gate[2] - 1, gate[3]]
+    text = at_rule_mag.read_text()
+    old = "rect " + " ".join(map(str, gate))
+    assert text.count(old) == 1
+    path = tmp_path / at_rule_mag.name
+    path.write_text(text.replace(old, "rect " + " ".join(map(str, moved))))
+
+    broken = magread.check(stick_cell("spacing at its rule"), path)
+    assert [(found.relation.text, found.low_value, found.high_value) for found in broken] == [
+        ("ma.X+274 = mb.X", 418, 417), ("gb.X = mb.X", 418, 417)]
+
+
+def test_spacing_one_step_under_its_rule_is_a_cycle():
+    with pytest.raises(CompactError) as error:
+        compact_file(UNDER_RULE)
+    for part in ("diff/tap.15a", "ma.X+273 = mb.X", "+5 nm"):
+        assert part in str(error.value)
+
+
+# longest paths and cycles
+
+@pytest.mark.parametrize("to_p, to_q", [(40, 100), (100, 40)])
+def test_join_follows_the_longer_path(to_p, to_q):
+    places = compact(points_cell(f"{to_p} < p.X; {to_q} < q.X; p.X + 10 < r.X; q.X + 10 < r.X;")).places
+    assert places["p"][0] == UNIT * (to_p + 1)
+    assert places["q"][0] == UNIT * (to_q + 1)
+    assert places["r"][0] == UNIT * (max(to_p, to_q) + 1 + 11)
+
+
+@pytest.mark.parametrize("right, width", [(95, t.SITE), (96, t.SITE), (97, 2 * t.SITE)])
+def test_width_rounds_up_to_whole_sites(right, width):
+    assert compact(points_cell(f"r.X = {right};")).width == width
+
+
+def test_cycle_of_stick_constraints_names_every_member():
+    cell = points_cell("p.X + 10 < q.X; q.X + 20 < r.X; r.X + 30 < p.X;")
+    with pytest.raises(CircularConstraint):
+        solve(cell)
+    with pytest.raises(CompactError, match=r"cycle of \+315 nm") as error:
+        compact(cell)
+    for member in ("p.X+10 < q.X", "q.X+20 < r.X", "r.X+30 < p.X"):
+        assert member in str(error.value)
+
+
+# write-back
+
+@pytest.mark.parametrize("name", FEASIBLE)
+def test_written_back_cell_holds_the_compacted_places(name):
+    result = compacted(name)
+    [back] = read(write([result.cell]), SKY130)
+    assert {component: tuple(UNIT * value for value in found.point)
+            for component, found in back.components().items()} == result.places
+    edges = {"LEFT": 0, "BOTTOM": 0, "RIGHT": result.width // UNIT, "TOP": t.HEIGHT // UNIT}
+    assert violations(back, edges=edges) == []
+
+    again = compact(back)
+    assert (again.places, again.width) == (result.places, result.width)
+
+
+@pytest.mark.parametrize("name", FEASIBLE)
+def test_twig_points_stand_on_their_drawn_twigs(name):
+    result = compacted(name)
+    [back] = read(write([result.cell]), SKY130)
+    assert [list(twig_points(twig.path)) for twig in back.twigs] == [
+        list(twig_points(twig.path)) for twig in result.cell.twigs]
+    for twig in result.cell.twigs:
+        for point in twig_points(twig.path):
+            x, y = UNIT * point.x, UNIT * point.y
+            assert any(box[0] <= x <= box[2] and box[1] <= y <= box[3] and (box[0] + box[2] == 2 * x or
+                                                                           box[1] + box[3] == 2 * y)
+                       for box in result.drawing.boxes(COLORS[twig.color][0])), (twig.color, x, y)
+
+
+@pytest.mark.parametrize("name", FEASIBLE)
+def test_supplies_stand_for_their_rails(name):
+    result = compacted(name)
+    middle = result.width // 2
+    assert [result.places[supply] for supply in ("VGND", "VPWR", "VNB", "VPB")] == [
+        (middle, 0), (middle, t.HEIGHT), (t.LI1_OFFSET, 0), (t.LI1_OFFSET, t.HEIGHT)]
+
+
+@pytest.mark.parametrize("name, width", WIDTHS.items())
+def test_width(name, width):
+    assert compacted(name).width == width
+
+
+# drawing
+
+@pytest.mark.parametrize("name", FEASIBLE)
+def test_signal_pins_hold_two_met1_tracks(name):
+    pins = [port for port in compacted(name).drawing.ports if port.use == "signal"]
+    assert pins
+    for pin in pins:
+        assert pin.layer == "locali"
+        assert len(held_tracks(pin.box)) >= 2, pin
+
+
+def test_track_check_limits():
+    first, second = t.met1_tracks()[:2]
+    half = rule("mcon.1") // 2
+    box = (0, first - half, rule("mcon.1"), second + half)
+    assert held_tracks(box) == [first, second]
+    assert held_tracks((box[0], box[1] + t.GRID, box[2], box[3])) == [second]
+    assert held_tracks((box[0], box[1], box[2], box[3] - t.GRID)) == [first]
+    assert held_tracks((box[0], box[1], box[2] - t.GRID, box[3])) == []
+    assert held_tracks((0, first - half, rule("mcon.1"), first + half)) == [first]
+
+
+@pytest.mark.parametrize("name", FEASIBLE)
+def test_drawing_holds_every_component_at_its_place(name):
+    result = compacted(name)
+    painted = set(result.drawing.paint)
+    for group in result.cell.groups:
+        if group.type in ("CONNECTOR", "POINT"):
+            continue
+        for component in group.components:
+            x, y = result.places[component.name]
+            for layer, box in SKY130.shapes(group.type, component.orientation):
+                assert (layer, (box[0] + x, box[1] + y, box[2] + x, box[3] + y)) in painted, (component.name, layer)
+
+
+# cells that can't be compacted
+
+def test_macro_is_not_compacted():
+    with pytest.raises(CompactError, match="ne_fill_1 is a MACRO; its generator draws it"):
+        compact_file(ROOT / "cells" / "ne_fill_1" / "ne_fill_1.sticks")
+
+
+@pytest.mark.parametrize("path, changes, message", [
+    (INVERTER, [("VGND 144,0, VNB 48,0", "VGND 144,0"), ("VGND.Y = VNB.Y = 0", "VGND.Y = 0"),
+                ("VNB.X = VPB.X", "VPB.X")], r"lacks the supply connector\(s\) VNB"),
+    (INVERTER_GATE, [(" 300,400 456,400", " 456,400")], "differ in both x and y in the suggested places"),
+    (INVERTER, [("mn 144,180", "mn N 0 1 144,180")], "mn is turned so that its gates run along x"),
+    (INVERTER, [("VPB 48,814;", "VPB 48,814, VDD 100,814;")], "no rail or well for the power connector VDD"),
+    (INVERTER, [("li1: A = gc A;", "li1: A = gc A;\nli1: = mn.source VNB;")], "a twig joins VNB"),
+    (INVERTER, [("COMPONENTS\n", "  CELL inner 1 2 COMPONENTS POINT: q 0,0; TWIGS CONSTRAINTS END\n"
+                                 "COMPONENTS\ninner: u 100,400;\n")], "u is an instance of cell inner"),
+    (INVERTER, [("VNB.X = VPB.X", "VGND.X = VPB.X")], "VGND stands for its whole rail"),
+    (INVERTER, [("ne_inv_1 1 2", "ne_inv_1 1 4")], "2.5 nm, and the template.s places need a unit that divides the 5 nm grid"),
+])
+def test_cell_that_cant_be_compacted(path, changes, message):
+    with pytest.raises(CompactError, match=message):
+        compact(edited(path, *changes))
+
+
+def test_notch_that_no_place_mends():
+    with pytest.raises(CompactError) as error:
+        compact(edited(THREE_FINGERS, ("NHV_W126_F3", "NHV_W195_F3")))
+    assert "li.3" in str(error.value) and "notch" in str(error.value)
+
+
+def one_p_channel(scale, top):
+    [cell] = read(f"CELL lone {scale} COMPONENTS CONNECTOR (power): VPWR 0,{top}, VPB 0,{top}; CONNECTOR (ground): "
+                  "VGND 0,0, VNB 0,0; PHV_W170: mp 50,274; TWIGS CONSTRAINTS BOTTOM = VGND.Y = VNB.Y; "
+                  "TOP = VPWR.Y = VPB.Y; END", SKY130)
+    return cell
+
+
+def test_lone_device_in_units_of_5_nm():
+    assert compact(one_p_channel("1 2", 814)).places["mp"] == (3 * t.SITE // 2, 2745)
+
+
+def test_unit_off_the_template_grid_is_refused():
+    # 10 nm units can't name the p-channel row at 2745 nm
+    with pytest.raises(CompactError, match="divides the 5 nm grid"):
+        compact(one_p_channel("1 1", 407))
+
+
+# stick files and the command line
+
+def test_file_with_two_cells_needs_a_name(tmp_path):
+    path = tmp_path / "two.sticks"
+    path.write_text(INVERTER.read_text() + INVERTER.read_text().replace("ne_inv_1", "ne_inv_2"))
+    with pytest.raises(CompactError, match="holds 2 top-level cells; name the one to compact"):
+        compact_file(path)
+    with pytest.raises(CompactError, match="holds no top-level cell ne_inv_3"):
+        compact_file(path, "ne_inv_3")
+    assert compact_file(path, "ne_inv_2").width == WIDTHS["ne_inv_1"]
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.sticks"
+    path.write_text(INVERTER.read_text().replace("TWIGS", "TWIG"))
+    with pytest.raises(SticksError):
+        compact_file(path)
+
+
+def test_command_line_prints_widths_and_errors(tmp_path, capsys):
+    path = tmp_path / "garbled.sticks"
+    path.write_text(INVERTER.read_text().replace("TWIGS", "TWIG"))
+    assert main([str(INVERTER)]) == 0
+    assert "ne_inv_1 1.44 um (3 sites)" in capsys.readouterr().out
+    assert main([str(path), str(INVERTER)]) == 1
+    captured = capsys.readouterr()
+    assert f"{path}: error:" in captured.err and "ne_inv_1 1.44 um" in captured.out
+
+
+def test_command_line_reports_a_missing_file(tmp_path, capsys):
+    assert main([str(tmp_path / "absent.sticks")]) == 1
+    assert "absent.sticks: error:" in capsys.readouterr().err
+
+
+# the built layout of ne_inv_1
+
+def test_built_inverter_meets_its_stick_file(inverter_mag):
+    build.check_layout("ne_inv_1", inverter_mag)
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(build.BuildError, match="can't read"):
+        build.check_layout("ne_inv_1", tmp_path / "ne_inv_1.mag")
+
+
+def test_cut_off_layout_fails(inverter_mag, tmp_path):
+    text = inverter_mag.read_text()
+    path = tmp_path / "ne_inv_1.mag"
+    path.write_text(text[:text.index("<< end >>")])
+    with pytest.raises(build.BuildError, match="ends before << end >>"):
+        build.check_layout("ne_inv_1", path)
+
+
+def test_shared_column_of_unequal_devices_is_refused():
+    # the cuts of a 0.65 um and a 0.42 um device differ in length, so the column can't be one cut
+    cell = edited(INVERTER_GATE, ("NHV_W065: mn 144,180, mt 300,180;", "NHV_W065: mn 144,180;\nNHV_W042: mt 300,180;"))
+    with pytest.raises(CompactError, match=r"keeps mn.drain and mt.source in line; licon.2 \(170 nm\)"):
+        compact(cell)

@@ -17,8 +17,8 @@ Our figures come from the run of `make char` (python -m nesttwig.char) on build/
 
 | Arc | Corner | Rise delay (ps) | Fall delay (ps) | Mismatch (%) | Rise transition (ps) | Fall transition (ps) | Energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | tt_025C_3v30 | 193.3 | 197.2 | 2.0 | 170.8 | 173.2 | 17.11 |
-| A to Y | ss_100C_3v00 | 237.5 | 256.9 | 7.8 | 221.6 | 235.0 | 13.81 |
+| A to Y | tt_025C_3v30 | 193.2 | 197.2 | 2.0 | 170.7 | 173.2 | 17.09 |
+| A to Y | ss_100C_3v00 | 237.5 | 256.8 | 7.8 | 221.5 | 235.0 | 13.79 |
 
 Energy is the internal energy from the supplies, the mean of a rising and a falling output, less leakage and less the load's C V^2 where the supply charges it.
 
