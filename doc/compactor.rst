@@ -13,7 +13,7 @@ the MACRO cells, and ne_inv_1 is the first library cell drawn this way.
 .. code-block:: text
 
    $ .venv/bin/python -m nesttwig.layout.compact cells/ne_inv_1/ne_inv_1.sticks
-   cells/ne_inv_1/ne_inv_1.sticks: ne_inv_1 1.44 um (3 sites) in 0.008 s
+   cells/ne_inv_1/ne_inv_1.sticks: ne_inv_1 1.44 um (3 sites)
 
 Places
 ------
@@ -162,7 +162,7 @@ Cases
 doc/compactor_benchmark.rst gives each case's width and compaction time, with ne_inv_1 beside the
 width that its generator drew. studies/compactor_cases.sh builds the three cases that can be
 compacted, with their hand-written CDL in tests/cases, and runs signoff's drc, abutment, lvs, pex
-and lef on them beside the tap cell. On commit STUDYCOMMIT all five passed, so the part's shapes of
+and lef on them beside the tap cell. On commit dee47d6 all five passed, so the part's shapes of
 a three-finger device have passed drc and lvs once, in a case and not in a library cell.
 tests/test_compact.py holds the compactor's tests and tests/test_magread.py the reader's.
 

@@ -8,6 +8,7 @@ twigs' straightness and the spacings between shapes that face each other in the 
 ordered as the suggested places order them. The width is then rounded up to whole sites.
 """
 
+import argparse
 import copy
 import math
 import sys
@@ -15,7 +16,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
-from nesttwig.sticks import read_file, reach
+from nesttwig.sticks import SticksError, read_file, reach
 from nesttwig.sticks.check import ORIGIN, longest_paths, positive_cycle, relations
 from nesttwig.sticks.model import Branch, Point, Reference
 from nesttwig.sticks.parse import references
@@ -671,26 +672,19 @@ def compact_file(path, name=None):
 
 
 def main(argv=None):
-    import argparse
-    import time
-
-    from nesttwig.sticks import SticksError
-
     parser = argparse.ArgumentParser(prog="python -m nesttwig.layout.compact",
                                      description="Compact stick files and print each cell's width.")
     parser.add_argument("files", nargs="+", type=Path)
     args = parser.parse_args(argv)
     status = 0
     for path in args.files:
-        start = time.perf_counter()
         try:
             result = compact_file(path)
         except (CompactError, SticksError, OSError) as error:
             print(f"{path}: error: {error}", file=sys.stderr)
             status = 1
             continue
-        print(f"{path}: {result.cell.name} {result.width / 1000:.2f} um ({result.width // t.SITE} sites) "
-              f"in {time.perf_counter() - start:.3f} s")
+        print(f"{path}: {result.cell.name} {result.width / 1000:.2f} um ({result.width // t.SITE} sites)")
     return status
 
 
