@@ -7,7 +7,8 @@ import pytest
 from nesttwig.layout import build, magread, template as t
 from nesttwig.layout.compact import CompactError, compact, compact_file, main
 from nesttwig.sticks import CircularConstraint, SticksError, read, reach, solve, violations, write
-from nesttwig.sticks.model import Branch, Point
+from nesttwig.sticks.model import Point
+from nesttwig.sticks.parse import entries
 from nesttwig.tech.rules import rule
 from nesttwig.tech.sky130 import COLORS, SKY130, device
 from conftest import CASES, ROOT
@@ -61,11 +62,7 @@ def points_cell(constraints):
 
 
 def twig_points(path):
-    for entry in path:
-        if isinstance(entry, Branch):
-            yield from twig_points(entry.path)
-        elif isinstance(entry, Point):
-            yield entry
+    return entries(path, Point)
 
 
 def held_tracks(box):

@@ -379,12 +379,17 @@ def _technology_check(call, place, fail):
         fail(str(error), place)
 
 
-def references(path):
+def entries(path, kind):
+    """Every entry of a twig path of that kind, branches included."""
     for entry in path:
         if isinstance(entry, Branch):
-            yield from references(entry.path)
-        elif isinstance(entry, Reference):
+            yield from entries(entry.path, kind)
+        elif isinstance(entry, kind):
             yield entry
+
+
+def references(path):
+    return entries(path, Reference)
 
 
 def _no_recursion(cells, fail):
