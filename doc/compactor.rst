@@ -94,19 +94,27 @@ pair that overlaps in both axes is left to the x pass.
      - licon.11
    * - poly, li1, mcon, met1 to their own layer
      - poly.2, li.3, mcon.2, met1.2
+   * - an mcon to the rails' mcons
+     - mcon.2, taking the mcons of each rail as a band across the cell
    * - every layer to LEFT and RIGHT
      - half its spacing (diffusion 0.185 um, as in the template)
    * - each layer in y
      - its band: diffusion in its device row, a poly contact's cut under the licon.9 ceiling
        (1.66 um), poly 0.105 um inside the cell, li1 and met1 clear of the rails of other nets
 
-Shapes of one net on one layer, or diffusion that twigs join, may merge. When two of them face
-each other closer than their rule and no third shape of theirs fills the gap, they are made to
-touch, since the rule forbids the notch as it would forbid a gap between two nets. Poly that
-lies within a gate column of its own device is that gate, so it is free of poly.4 against the
-device's diffusion and against diffusion that the device shares and does not reach past in y.
-Cuts of one net at one suggested place become one cut. Everything else inside a component is the
-technology part's and is not rechecked.
+Shapes of one net on one layer, or diffusion that twigs join, may merge, and the rule forbids a
+notch between them as it forbids a gap between two nets. So two of them that face each other
+must either overlap or keep their rule apart. A pair that the current places overlap, or put
+under half the rule apart, is made to touch, a pair further apart keeps the rule, and a pair
+whose gap a third shape of theirs fills is left alone. Poly that lies within a gate column of its
+own device is that gate, so it is free of poly.4 against the device's diffusion, and against
+diffusion that the device shares if that diffusion neither reaches past it in y nor runs through
+one of its gates, which would join its source and drain. Cuts of one net at one suggested place
+become one cut. Everything else inside a component is the technology part's and is not
+rechecked.
+
+A signal connector is an li1 pin, so only an li1 twig may end on it, and only li1 and met1 twigs
+may end on a rail. Poly, diffusion and met1 reach a pin through a contact.
 
 An infeasible cell is a cycle of positive weight. The compactor reports it with every constraint
 and rule on the cycle and its sum, for example for tests/cases/sky130_spacing_under_rule.sticks:
@@ -144,6 +152,15 @@ breaks stops the build, so `make cells` runs this check on every compacted cell 
 Cases
 -----
 
+The first four cases were written with the compactor. The others come from a probe that hunted
+cells which the compactor accepted and drew wrong. It built 18 cells with Magic and let signoff
+judge them against hand-written CDL, and eight of them failed drc or lvs or their own read-back.
+Each finding was mended: the rule for shapes that may merge above (notches of diffusion, met1
+and poly), diffusion through a gate, the rails' mcons, twigs of other colours on a pin, the
+height of an NDC's diffusion (doc/technology.rst) and a sticky pin label, which Magic would
+otherwise shrink where it covers an mcon. The mended compactor now refuses four of the probe's
+cells with a message that names the rule, and draws the others so that signoff passes them.
+
 .. list-table::
    :header-rows: 1
 
@@ -158,12 +175,24 @@ Cases
      - an open-drain pull-down of three fingers of 0.42 um, its first gate brought out to a contact
    * - sky130_spacing_under_rule.sticks
      - two pull-downs tied one grid step closer than diff/tap.15a allows, which can't be compacted
+   * - sky130_diff_strip_gap.sticks, sky130_diff_strip_near.sticks
+     - two devices joined by a diffusion twig, suggested 0.43 and 0.23 um apart
+   * - sky130_met1_bridge.sticks, sky130_stacked_pc_mc.sticks
+     - MC contacts and met1 twigs, one MC stacked on a PC
+   * - sky130_ndc_pdc_extension.sticks
+     - drains carried on diffusion to an NDC and a PDC
+   * - sky130_two_fingers.sticks, sky130_long_stack.sticks, sky130_odd_twigs.sticks
+     - two-finger devices turned M 0 -1, ten devices in series, and branches, a POINT and a twig
+       that comes back to its contact
+   * - sky130_diff_across_gate.sticks, sky130_narrow_poly.sticks, sky130_mc_on_vgnd.sticks,
+       sky130_poly_to_pin.sticks
+     - cells that the compactor refuses, each comment saying why
 
 doc/compactor_benchmark.rst gives each case's width and compaction time, with ne_inv_1 beside the
-width that its generator drew. studies/compactor_cases.sh builds the three cases that can be
+width that its generator drew. studies/compactor_cases.sh builds the eleven cases that can be
 compacted, with their hand-written CDL in tests/cases, and runs signoff's drc, abutment, lvs, pex
-and lef on them beside the tap cell. On commit dee47d6 all five passed, so the part's shapes of
-a three-finger device have passed drc and lvs once, in a case and not in a library cell.
+and lef on them beside the tap cell. On commit STUDYCOMMIT all five passed, so the part's shapes of
+two- and three-finger devices have passed drc and lvs, in cases and not yet in a library cell.
 tests/test_compact.py holds the compactor's tests and tests/test_magread.py the reader's.
 
 Limits
@@ -177,8 +206,10 @@ Limits
 - An n-channel device of fingers wider than 0.57 um puts its source strap closer than li.3
   to the VGND li1 rail, which makes a notch that no place mends. With 0.65 um fingers
   (NHV_W195_F3) the strap stands 0.13 um above the rail and the compactor reports the notch.
-- Pairs are ordered by the suggested places, so a suggestion that puts a contact above a device's
-  li1 where it should stand beside it can make a feasible cell infeasible. Suggestions must show
-  the intended topology.
+- Pairs are ordered by the suggested places, and the choice between touching and keeping the rule
+  for shapes that may merge is made on them too. A suggestion that puts a contact above a
+  device's li1 where it should stand beside it can make a feasible cell infeasible, so
+  suggestions must show the intended topology.
+- Two shapes of one net that meet only corner to corner are not judged against each other.
 - The compactor does not judge its own output beyond the stick diagram's constraints. signoff's
   drc, abutment and lvs do.

@@ -29,7 +29,8 @@ Components
      - another gate length, and k fingers of W/k each (NHV_W120_L60_F2)
      - source, drain, gate
    * - NDC, PDC
-     - MV diffusion contact with its li1 cover
+     - MV diffusion contact with its li1 cover, on a pad of 0.33 um (NDC, the least n-diffusion
+       below) or 0.29 um (PDC)
      - none, joined at the centre
    * - PC
      - poly contact with its poly pad and li1 cover
@@ -109,8 +110,12 @@ Twig colours
    * - Colour
      - Magic type
      - Least width
-   * - ndiff, pdiff
-     - mvndiff, mvpdiff
+   * - ndiff
+     - mvndiff
+     - 0.33 um, hvntm.1 (0.70 um) less 0.185 um on each side, the HVNTM that Magic grows around
+       MV n-diffusion when it writes GDS and checks on its own
+   * - pdiff
+     - mvpdiff
      - 0.29 um (diff/tap.14)
    * - poly
      - poly

@@ -6,7 +6,9 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 study=build/study/compactor_cases
-cases="sky130_two_inverters sky130_inverter_gate sky130_three_fingers"
+cases="sky130_two_inverters sky130_inverter_gate sky130_three_fingers sky130_diff_strip_gap sky130_diff_strip_near
+       sky130_met1_bridge sky130_ndc_pdc_extension sky130_two_fingers sky130_long_stack sky130_odd_twigs
+       sky130_stacked_pc_mc"
 rm -rf "$study"
 mkdir -p "$study/signoff" "$study/cdl"
 for name in $cases; do

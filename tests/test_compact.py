@@ -5,7 +5,7 @@ import functools
 import pytest
 
 from nesttwig.layout import build, magread, template as t
-from nesttwig.layout.compact import CompactError, compact, compact_file, main
+from nesttwig.layout.compact import CompactError, _Compactor, compact, compact_file, main
 from nesttwig.sticks import CircularConstraint, SticksError, read, reach, solve, violations, write
 from nesttwig.sticks.model import Point
 from nesttwig.sticks.parse import entries
@@ -31,6 +31,12 @@ FEASIBLE = {
     "ne_inv_1": (INVERTER, ()),
     "spacing at its rule": (UNDER_RULE, (("ma.X + 273 = mb.X", "ma.X + 274 = mb.X"),)),
 }
+
+# cases of a probe that found layouts which the compactor drew wrong; studies/compactor_cases.sh
+# builds each with its CDL for signoff
+PROBED = ["sky130_diff_strip_gap", "sky130_diff_strip_near", "sky130_met1_bridge", "sky130_ndc_pdc_extension",
+          "sky130_two_fingers", "sky130_long_stack", "sky130_odd_twigs", "sky130_stacked_pc_mc"]
+FEASIBLE |= {name: (CASES / f"{name}.sticks", ()) for name in PROBED}
 
 SUPPLIES = "CONNECTOR (power): VPWR 0,814, VPB 0,814; CONNECTOR (ground): VGND 0,0, VNB 0,0;"
 
@@ -250,7 +256,8 @@ def test_cell_that_cant_be_compacted(path, changes, message):
 def test_notch_that_no_place_mends():
     with pytest.raises(CompactError) as error:
         compact(edited(THREE_FINGERS, ("NHV_W126_F3", "NHV_W195_F3")))
-    assert "li.3" in str(error.value) and "notch" in str(error.value)
+    # the source strap stands 0.13 um above the rail, under li.3, and can't be moved
+    assert "+40 nm: li.3 (170 nm) from VGND locali rail to mn source locali of one net" in str(error.value)
 
 
 def one_p_channel(scale, top):
@@ -326,5 +333,60 @@ def test_cut_off_layout_fails(inverter_mag, tmp_path):
 def test_shared_column_of_unequal_devices_is_refused():
     # the cuts of a 0.65 um and a 0.42 um device differ in length, so the column can't be one cut
     cell = edited(INVERTER_GATE, ("NHV_W065: mn 144,180, mt 300,180;", "NHV_W065: mn 144,180;\nNHV_W042: mt 300,180;"))
-    with pytest.raises(CompactError, match=r"keeps mn.drain and mt.source in line; licon.2 \(170 nm\)"):
+    with pytest.raises(CompactError, match=r"licon.2 \(170 nm\) from mn drain mvndc to mt source mvndc"):
         compact(cell)
+
+
+# the probe's findings
+
+def shapes_of(drawing, layer):
+    return sorted(box for kind, box in drawing.paint if kind == layer)
+
+
+@pytest.mark.parametrize("name", ["sky130_diff_strip_gap", "sky130_diff_strip_near"])
+def test_diffusions_of_one_group_keep_their_spacing(name):
+    # the 0.29 um strip between the two devices fills only part of the gap between them
+    result = compacted(name)
+    first, second = (place[0] for name_, place in sorted(result.places.items()) if name_ in ("mn1", "mn2"))
+    boxes = [box for box in shapes_of(result.drawing, "mvndiff") if box[3] - box[1] == 650]
+    assert len(boxes) == 2
+    assert boxes[1][0] - boxes[0][2] == rule("diff/tap.15a")
+    assert second - first == 1070 + rule("diff/tap.15a")
+
+
+def test_met1_pads_of_one_net_keep_their_spacing():
+    pads = [box for box in shapes_of(compacted("sky130_met1_bridge").drawing, "metal1") if box[3] - box[1] == 290]
+    assert len(pads) == 2
+    assert pads[1][0] - pads[0][2] >= rule("met1.2")
+
+
+def test_ndc_pad_is_tall_enough_for_hvntm():
+    drawing = compacted("sky130_ndc_pdc_extension").drawing
+    place = compacted("sky130_ndc_pdc_extension").places["nd"]
+    pad = [box for box in shapes_of(drawing, "mvndiff") if box[0] < place[0] < box[2] and box[2] - box[0] == 330]
+    assert pad and pad[0][3] - pad[0][1] == 330
+
+
+@pytest.mark.parametrize("name, message", [
+    ("sky130_diff_across_gate", "poly.4 (75 nm) from poly twig at 14:1 to ndiff twig at 18:1"),
+    ("sky130_narrow_poly", "poly.2 (210 nm) from ga poly to mp gate poly of one net"),
+    ("sky130_mc_on_vgnd", "mcon.2 (190 nm) from VGND mcon rail to mg mcon"),
+    ("sky130_poly_to_pin", "the poly twig at 11:1 ends on A, which only li1 can reach"),
+])
+def test_probed_cell_that_is_refused(name, message):
+    with pytest.raises(CompactError) as error:
+        compact_file(CASES / f"{name}.sticks")
+    assert message in str(error.value)
+
+
+def test_rail_takes_li1_and_met1_only():
+    cell = edited(INVERTER, ("li1: VGND = mn.source VGND;", "ndiff: VGND = mn.source VGND;"))
+    with pytest.raises(CompactError, match="ends on VGND, which only li1 and met1 can reach"):
+        compact(cell)
+
+
+def test_poly_twig_takes_the_shortest_gate():
+    cell = edited(INVERTER, ("PHV_W170: mp", "PHV_W170_L100: mp"), ("li1: Y = mn.drain Y mp.drain;", "li1: Y = mn.drain Y;"))
+    work = _Compactor(cell)
+    [twig] = [twig for twig in cell.twigs if twig.color == "poly"]
+    assert work._least_width(twig) == 500

@@ -222,7 +222,15 @@ def test_li1_joins_sources_and_drains_apart(name):
 
 def test_colours_and_their_least_widths():
     assert {color: width for color, (_, width) in COLORS.items()} == {
-        "ndiff": 290, "pdiff": 290, "poly": 150, "li1": 170, "met1": 140}
+        "ndiff": 330, "pdiff": 290, "poly": 150, "li1": 170, "met1": 140}
+
+
+def test_ndc_pad_holds_the_hvntm_that_magic_grows():
+    # 0.70 um of HVNTM (hvntm.1) less 0.185 um of growth on each side
+    x1, y1, x2, y2 = dict(SKY130.shapes("NDC"))["mvndiff"]
+    assert (x2 - x1, y2 - y1) == (330, 330)
+    x1, y1, x2, y2 = dict(SKY130.shapes("PDC"))["mvpdiff"]
+    assert (x2 - x1, y2 - y1) == (290, 290)
 
 
 @pytest.mark.parametrize("twig, message", [

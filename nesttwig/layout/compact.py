@@ -243,7 +243,7 @@ class _Compactor:
 
     # twigs
 
-    def _vertex(self, entry, twig_index, count):
+    def _vertex(self, entry, twig, twig_index, count):
         if isinstance(entry, Point):
             node = f"twig {twig_index + 1} point {count}"
             self._free(node, "vertex", self.nm(entry.x), self.nm(entry.y))
@@ -252,6 +252,10 @@ class _Compactor:
 
         name, connector = entry.component, entry.connector
         kind = self.kinds[name]
+        joins = {"pin": ("li1",), "rail": ("li1", "met1")}.get(kind)
+        if joins is not None and twig.color not in joins:
+            raise CompactError(f"cell {self.cell.name}: the {twig.color} twig at {twig.place} ends on {name}, which "
+                               f"only {' and '.join(joins)} can reach; join it through a contact")
         if kind == "body":
             raise CompactError(f"cell {self.cell.name}: a twig joins {name}, which only labels the "
                                f"{'substrate' if name == 'VNB' else 'n-well'}")
@@ -284,7 +288,7 @@ class _Compactor:
                         walk(entry.path, previous)
                         continue
                     counter[0] += 1
-                    vertex, net = self._vertex(entry, index, counter[0])
+                    vertex, net = self._vertex(entry, twig, index, counter[0])
                     self.nets.join(key, net)
                     rail = entry.component if vertex is None else None
                     if twig.color in ("ndiff", "pdiff") and isinstance(entry, Reference):
@@ -297,12 +301,13 @@ class _Compactor:
             walk(twig.path, None)
 
     def _least_width(self, twig):
-        """A poly twig on a gate is as wide as the gate is long, so that it leaves no notch
-        beside the gate; every other twig takes its colour's least width."""
+        """A poly twig on gates is as wide as the shortest of them is long, so that it leaves no
+        notch beside a gate and covers no contact column; every other twig takes its colour's
+        least width."""
         lengths = [10 * device(self.groups[reference.component].type).length for reference in references(twig.path)
                    if reference.connector == "gate" and self.kinds[reference.component] == "device"]
         if twig.color == "poly" and lengths:
-            return max(lengths)
+            return min(lengths)
         return COLORS[twig.color][1]
 
     # constraint graph edges
@@ -363,7 +368,8 @@ class _Compactor:
 
         for y, name in ((0, "VGND"), (t.HEIGHT, "VPWR")):
             net = self.nets.find(("net", name))
-            for layer, half in (("locali", t.LI_RAIL_HALF), ("metal1", t.RAIL_WIDTH // 2)):
+            # the mcons of a rail stand in every site; each is taken as a band across the cell
+            for layer, half in (("locali", t.LI_RAIL_HALF), ("metal1", t.RAIL_WIDTH // 2), ("mcon", rule("mcon.1") // 2)):
                 self.shapes.append(Shape(layer, {"X": (ORIGIN, 0), "Y": (ORIGIN, y - half)},
                                          {"X": (ORIGIN, 0), "Y": (ORIGIN, y + half)}, name, net,
                                          what=f"{name} {layer} rail", rail=True))
@@ -486,9 +492,10 @@ class _Compactor:
 
     def over_gate(self, poly, diffusion, name):
         """True when the poly lies within a gate column of the device, and the diffusion is the
-        device's own or shares its diffusion without reaching past it in y, so that the poly
-        only crosses the device's own channel."""
+        device's own or shares its diffusion without reaching past it in y or across a gate, so
+        that the poly only crosses the device's own channel."""
         own = self.own[name]
+        channels = [self.span(channel, "X") for channel in self.channels[name]]
         if diffusion is not own:
             if diffusion.group != own.group:
                 return False
@@ -496,9 +503,13 @@ class _Compactor:
             own_low, own_high = self.span(own, "Y")
             if low < own_low or own_high < high:
                 return False
+
+            # diffusion that runs through a gate would join the device's source and drain
+            left, right = self.span(diffusion, "X")
+            if any(left < channel_left and channel_right < right for channel_left, channel_right in channels):
+                return False
         left, right = self.span(poly, "X")
-        return any(channel_left <= left and right <= channel_right
-                   for channel_left, channel_right in (self.span(channel, "X") for channel in self.channels[name]))
+        return any(channel_left <= left and right <= channel_right for channel_left, channel_right in channels)
 
     def pass_(self, axis):
         other = OTHER[axis]
@@ -539,7 +550,7 @@ class _Compactor:
                 first_low, first_high = self.span(first, other)
                 second_low, second_high = self.span(second, other)
                 if self.joined(first, second):
-                    self.notch(first, second, axis, space, name, add)
+                    self.merging(first, second, axis, space, name, add)
                     continue
                 if self.exempt(first, second):
                     continue
@@ -560,29 +571,37 @@ class _Compactor:
         origin = found[ORIGIN]
         self.values[axis] = {node: value - origin for node, value in found.items()}
 
-    def notch(self, first, second, axis, space, name, add):
-        """Two shapes that may merge, side by side and closer than their spacing, would leave a
-        notch between them that the rule forbids as it forbids a gap, so they are made to touch."""
+    def merging(self, first, second, axis, space, name, add):
+        """Two shapes that may merge must overlap or keep their rule apart, because the rule
+        forbids a notch between them as it forbids a gap between two nets. A pair that the current
+        places overlap, or put under half the rule apart, is made to touch, a pair further apart
+        keeps the rule, and a pair whose gap a third shape of theirs fills is left alone."""
         other = OTHER[axis]
         sides = [self.span(shape, other) for shape in (first, second) if not shape.rail]
         side_low, side_high = max(low for low, _ in sides), min(high for _, high in sides)
-        if side_high <= side_low:
+        if side_low - side_high >= space:
             return
         low, high = self.order(first, second, axis)
         if low is None:
             return
         gap_low, gap_high = self.at(low.high[axis], axis), self.at(high.low[axis], axis)
-        if not 0 < gap_high - gap_low < space:
+        touch = f"{name} ({space} nm) notch: {low.what} and {high.what} touch"
+        if gap_high <= gap_low:
+            if side_high > side_low:
+                add(high.low[axis], low.high[axis], 0, touch)
             return
 
-        # a third shape that fills the gap leaves no notch
-        for shape in self.shapes:
-            if shape.rail or shape is first or shape is second or not self.joined(shape, first):
-                continue
-            along, across = self.span(shape, axis), self.span(shape, other)
-            if along[0] <= gap_low and gap_high <= along[1] and across[0] <= side_low and side_high <= across[1]:
+        if side_high > side_low:
+            for shape in self.shapes:
+                if shape.rail or shape is first or shape is second or not self.joined(shape, first):
+                    continue
+                along, across = self.span(shape, axis), self.span(shape, other)
+                if along[0] <= gap_low and gap_high <= along[1] and across[0] <= side_low and side_high <= across[1]:
+                    return
+            if 2 * (gap_high - gap_low) < space:
+                add(high.low[axis], low.high[axis], 0, touch)
                 return
-        add(high.low[axis], low.high[axis], 0, f"{name} ({space} nm) notch: {low.what} and {high.what} touch")
+        add(low.high[axis], high.low[axis], space, f"{name} ({space} nm) from {low.what} to {high.what} of one net")
 
     def order(self, first, second, axis):
         """The pair in the order that the current places give; None in y for a pair that overlaps
@@ -645,7 +664,7 @@ def compact(cell):
             x, y = places[name]
             box = (x - PIN_HALF_WIDTH, y - PIN_HALF_HEIGHT, x + PIN_HALF_WIDTH, y + PIN_HALF_HEIGHT)
             direction = DIRECTIONS[work.groups[name].params[0]]
-            drawing.port(name, "locali", box, direction=direction)
+            drawing.port(name, "locali", box, direction=direction, sticky=True)
         elif kind in ("device", "contact", "point"):
             drawing.mark(name, *places[name])
 

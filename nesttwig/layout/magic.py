@@ -28,6 +28,7 @@ class Port:
     use: str          # signal, power, ground
     direction: str    # input, output, bidirectional
     abutment: bool = False
+    sticky: bool = False
 
 
 @dataclass
@@ -49,8 +50,8 @@ class Drawing:
             raise LayoutError(f"{self.name}: {layer} box {x1} {y1} {x2} {y2} is off the 5 nm grid")
         self.paint.append((layer, (x1, y1, x2, y2)))
 
-    def port(self, name, layer, box, use="signal", direction="input", abutment=False):
-        self.ports.append(Port(name, layer, box, use, direction, abutment))
+    def port(self, name, layer, box, use="signal", direction="input", abutment=False, sticky=False):
+        self.ports.append(Port(name, layer, box, use, direction, abutment, sticky))
 
     def mark(self, name, x, y):
         """A label at a point on no electrical layer, which names a component of the stick diagram."""
@@ -75,7 +76,8 @@ class Drawing:
         for port in self.ports:
             x1, y1, x2, y2 = port.box
             lines.append(f"box values {um(x1)} {um(y1)} {um(x2)} {um(y2)}")
-            lines.append(f"label {port.name} c {port.layer}")
+            # a sticky label keeps its box, where Magic would shrink a plain one that covers a contact
+            lines.append(f"label {port.name} c {'-' if port.sticky else ''}{port.layer}")
             lines.append(f"port make {order.index(port.name) + 1}")
             lines.append(f"port use {port.use}")
             lines.append(f"port class {port.direction}")

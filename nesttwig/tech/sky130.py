@@ -29,9 +29,13 @@ NAME = re.compile(r"(NHV|PHV)_W([0-9]{1,6})(?:_L([0-9]{1,6}))?(?:_F([0-9]{1,6}))
 LEAST_FINGER = 42           # hundredths: the narrowest model bin of both devices
 LEAST_LENGTH = rule("poly.13") // 10
 
+# Magic grows HVNTM around MV n-diffusion when it writes GDS and checks hvntm.1 on what it grew,
+# so n-diffusion that stands alone must be at least hvntm.1 less that growth on both sides
+LEAST_NDIFF = max(rule("diff/tap.14"), rule("hvntm.1") - 2 * rule("hvntm enclosure of MV n-diffusion"))
+
 # colour: (Magic type, minimum width in nm)
 COLORS = {
-    "ndiff": ("mvndiff", rule("diff/tap.14")),
+    "ndiff": ("mvndiff", LEAST_NDIFF),
     "pdiff": ("mvpdiff", rule("diff/tap.14")),
     "poly": ("poly", rule("poly.1a")),
     "li1": ("locali", rule("li.1")),
@@ -153,10 +157,11 @@ def _contacts():
     half_cut = rule("licon.1") // 2
     li_cover = (half_cut, half_cut + rule("li.5"))
     diffusion = (half_cut + rule("licon.5c"), half_cut + rule("licon.5c"))
+    n_diffusion = (max(diffusion[0], LEAST_NDIFF // 2), max(diffusion[1], LEAST_NDIFF // 2))
     poly = (half_cut + rule("licon.8"), half_cut + rule("licon.8a"))
     metal = (rule("mcon.1") // 2 + rule("met1.5"), rule("mcon.1") // 2 + rule("met1.5"))
     return {
-        "NDC": (("ndiff", "li1"), _contact("mvndc", "mvndiff", diffusion, li_cover)),
+        "NDC": (("ndiff", "li1"), _contact("mvndc", "mvndiff", n_diffusion, li_cover)),
         "PDC": (("pdiff", "li1"), _contact("mvpdc", "mvpdiff", diffusion, li_cover)),
         "PC": (("poly", "li1"), _contact("pc", "poly", poly, li_cover)),
         "MC": (("li1", "met1"), _contact("mcon", "metal1", metal, li_cover)),

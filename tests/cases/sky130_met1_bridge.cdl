@@ -1,0 +1,5 @@
+* sky130_met1_bridge: open-drain inverter, Y = !A
+.SUBCKT sky130_met1_bridge A VGND VNB VPB VPWR Y
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
+MN Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.65 l=0.5 m=1
+.ENDS sky130_met1_bridge
