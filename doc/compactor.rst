@@ -6,7 +6,8 @@ template. Every component and every point of a twig becomes a node with an x and
 shape hangs off one or two nodes at fixed offsets, so each rule between two shapes is a
 difference constraint between nodes. The y places are solved first and the x places after them,
 each by longest paths from the origin, so every node takes the least place that the stick
-diagram's constraints, the twigs and the rule table allow. The width is then rounded up to whole
+diagram's constraints, the twigs and the rule table allow. The y pass needs only one run because
+the template fixes the rows. The width is then rounded up to whole
 sites. The build (nesttwig/layout/build.py) hands the drawing to Magic and the stream step, as for
 the MACRO cells, and ne_inv_1 is the first library cell drawn this way.
 
@@ -65,9 +66,9 @@ device's source.
 
 A segment is drawn as a box of the twig's width that reaches half the width past each end, so
 corners fill. The width is the one written with the twig, else the colour's least width, except
-that a poly twig on a gate is as wide as the gate is long. A narrow poly twig between a gate and
-its poly contact leaves a notch beside the gate that poly.2 forbids, as the first drawing of
-ne_inv_1 showed in signoff's drc.
+that a poly twig on gates is as wide as the shortest of them is long. A narrow poly twig between
+a gate and its poly contact leaves a notch beside the gate that poly.2 forbids, as the first
+drawing of ne_inv_1 showed in signoff's drc.
 
 Rules
 -----
@@ -97,16 +98,23 @@ pair that overlaps in both axes is left to the x pass.
    * - an mcon to the rails' mcons
      - mcon.2, taking the mcons of each rail as a band across the cell
    * - every layer to LEFT and RIGHT
-     - half its spacing (diffusion 0.185 um, as in the template)
+     - half its spacing (diffusion 0.185 um, as in the template); a poly contact's cut 0.235 um,
+       so that the NPC that Magic grows around it by 0.10 um keeps npc.2 from a neighbour's, since
+       Magic merges NPC only inside one cell
    * - each layer in y
-     - its band: diffusion in its device row, a poly contact's cut under the licon.9 ceiling
-       (1.66 um), poly 0.105 um inside the cell, li1 and met1 clear of the rails of other nets
+     - its band: diffusion in its device row; li1 and met1 clear of the rails of other nets; poly
+       poly.5 clear of the taps that a tap cell of the mirrored row puts on the shared rail line
+       (0.26 um from it); a poly contact's cut between 0.44 um (licon.9 + psdm.5a from the p-tap)
+       and the licon.9 ceiling (1.66 um)
 
 Shapes of one net on one layer, or diffusion that twigs join, may merge, and the rule forbids a
-notch between them as it forbids a gap between two nets. So two of them that face each other
-must either overlap or keep their rule apart. A pair that the current places overlap, or put
-under half the rule apart, is made to touch, a pair further apart keeps the rule, and a pair
-whose gap a third shape of theirs fills is left alone. Poly that lies within a gate column of its
+notch or a corner between them as it forbids a gap between two nets. So two of them must either
+overlap along an edge or keep their rule apart. A pair side by side that the current places put
+under half the rule apart is made to touch, a pair further apart keeps the rule, and a pair
+whose gap a third shape of theirs fills is left alone. A pair that meets corner to corner or
+stands diagonally keeps the rule in x. A pair that overlaps now gets no edge, because most such
+pairs stay together through their twigs. When a solution moves one of them into a notch, it is
+made to touch and the pass is solved again, at most 20 times. Poly that lies within a gate column of its
 own device is that gate, so it is free of poly.4 against the device's diffusion, and against
 diffusion that the device shares if that diffusion neither reaches past it in y nor runs through
 one of its gates, which would join its source and drain. Cuts of one net at one suggested place
@@ -152,14 +160,17 @@ breaks stops the build, so `make cells` runs this check on every compacted cell 
 Cases
 -----
 
-The first four cases were written with the compactor. The others come from a probe that hunted
-cells which the compactor accepted and drew wrong. It built 18 cells with Magic and let signoff
-judge them against hand-written CDL, and eight of them failed drc or lvs or their own read-back.
-Each finding was mended: the rule for shapes that may merge above (notches of diffusion, met1
-and poly), diffusion through a gate, the rails' mcons, twigs of other colours on a pin, the
-height of an NDC's diffusion (doc/technology.rst) and a sticky pin label, which Magic would
-otherwise shrink where it covers an mcon. The mended compactor now refuses four of the probe's
-cells with a message that names the rule, and draws the others so that signoff passes them.
+The first four cases were written with the compactor. The others come from two probes that
+hunted cells which the compactor accepted and drew wrong. Each built cells with Magic and let
+signoff judge them against hand-written CDL. The first built 18 cells, of which eight failed drc
+or lvs or their own read-back, and the second built 17 cells, of which seven failed drc,
+abutment or their read-back and one stopped the compactor with a Python error. Each finding was mended: the rule for shapes that may
+merge above (notches and corners of diffusion, met1, li1 and poly), diffusion through a gate,
+the rails' mcons, the taps and NPC of neighbouring cells, twigs of other colours on a pin, a
+short between VGND and VPWR, contacts made one cut in the read-back, the height of an NDC's
+diffusion (doc/technology.rst) and a sticky pin label, which Magic would otherwise shrink where
+it covers an mcon. The mended compactor refuses seven of the probes' cells with a message that
+names the rule, and draws the others so that signoff passes them.
 
 .. list-table::
    :header-rows: 1
@@ -184,12 +195,23 @@ cells with a message that names the rule, and draws the others so that signoff p
    * - sky130_two_fingers.sticks, sky130_long_stack.sticks, sky130_odd_twigs.sticks
      - two-finger devices turned M 0 -1, ten devices in series, and branches, a POINT and a twig
        that comes back to its contact
+   * - sky130_mux2_tg.sticks
+     - two transmission gates sharing their output column with crossed gates, the pattern of
+       ne_mux2_1, their select contacts joined on met1
+   * - sky130_pc_edge.sticks, sky130_four_fingers.sticks, sky130_turn_inv.sticks,
+       sky130_turn_nor2.sticks, sky130_contact_between.sticks, sky130_nand3_pcs.sticks,
+       sky130_pin_far.sticks, sky130_wide_twigs.sticks, sky130_poly_top.sticks,
+       sky130_tied_pcs.sticks, sky130_corner_drift.sticks
+     - a contact at the cell's edge, four fingers, turned devices, contacts between devices,
+       three contacts side by side, a pin far from its twig, wide twigs, poly over the p-channel
+       row, two contacts made one cut, and li1 of one net meeting corner to corner
    * - sky130_diff_across_gate.sticks, sky130_narrow_poly.sticks, sky130_mc_on_vgnd.sticks,
-       sky130_poly_to_pin.sticks
+       sky130_poly_to_pin.sticks, sky130_short_rails.sticks, sky130_corner_li1.sticks,
+       sky130_poly_top3.sticks
      - cells that the compactor refuses, each comment saying why
 
 doc/compactor_benchmark.rst gives each case's width and compaction time, with ne_inv_1 beside the
-width that its generator drew. studies/compactor_cases.sh builds the eleven cases that can be
+width that its generator drew. studies/compactor_cases.sh builds the 23 cases that can be
 compacted, with their hand-written CDL in tests/cases, and runs signoff's drc, abutment, lvs, pex
 and lef on them beside the tap cell. On commit d14e2dd all five passed, so the part's shapes of
 two- and three-finger devices have passed drc and lvs, in cases and not yet in a library cell.
@@ -210,6 +232,8 @@ Limits
   for shapes that may merge is made on them too. A suggestion that puts a contact above a
   device's li1 where it should stand beside it can make a feasible cell infeasible, so
   suggestions must show the intended topology.
-- Two shapes of one net that meet only corner to corner are not judged against each other.
+- The choice between touching and keeping the rule is made once for each pair. A pair that a
+  poly jog brings beside one gate and diagonally near another can be refused although another
+  drawing of it might be legal; the second probe met one such cell and did not build it.
 - The compactor does not judge its own output beyond the stick diagram's constraints. signoff's
   drc, abutment and lvs do.

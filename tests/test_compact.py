@@ -35,7 +35,10 @@ FEASIBLE = {
 # cases of a probe that found layouts which the compactor drew wrong; studies/compactor_cases.sh
 # builds each with its CDL for signoff
 PROBED = ["sky130_diff_strip_gap", "sky130_diff_strip_near", "sky130_met1_bridge", "sky130_ndc_pdc_extension",
-          "sky130_two_fingers", "sky130_long_stack", "sky130_odd_twigs", "sky130_stacked_pc_mc"]
+          "sky130_two_fingers", "sky130_long_stack", "sky130_odd_twigs", "sky130_stacked_pc_mc",
+          "sky130_mux2_tg", "sky130_pc_edge", "sky130_four_fingers", "sky130_turn_inv", "sky130_turn_nor2",
+          "sky130_contact_between", "sky130_nand3_pcs", "sky130_pin_far", "sky130_wide_twigs", "sky130_poly_top",
+          "sky130_tied_pcs", "sky130_corner_drift"]
 FEASIBLE |= {name: (CASES / f"{name}.sticks", ()) for name in PROBED}
 
 SUPPLIES = "CONNECTOR (power): VPWR 0,814, VPB 0,814; CONNECTOR (ground): VGND 0,0, VNB 0,0;"
@@ -372,6 +375,9 @@ def test_ndc_pad_is_tall_enough_for_hvntm():
     ("sky130_narrow_poly", "poly.2 (210 nm) from ga poly to mp gate poly of one net"),
     ("sky130_mc_on_vgnd", "mcon.2 (190 nm) from VGND mcon rail to mg mcon"),
     ("sky130_poly_to_pin", "the poly twig at 11:1 ends on A, which only li1 can reach"),
+    ("sky130_short_rails", "its twigs join VGND and VPWR"),
+    ("sky130_corner_li1", "li.3 (170 nm) from li1 twig at 19:1 to li1 twig at 20:1 of one net"),
+    ("sky130_poly_top3", "poly twig at 17:1 stays below y = 3810 nm"),
 ])
 def test_probed_cell_that_is_refused(name, message):
     with pytest.raises(CompactError) as error:
@@ -390,3 +396,36 @@ def test_poly_twig_takes_the_shortest_gate():
     work = _Compactor(cell)
     [twig] = [twig for twig in cell.twigs if twig.color == "poly"]
     assert work._least_width(twig) == 500
+
+
+def test_poly_contact_keeps_npc_clear_of_the_cell_edge():
+    # the cut's NPC, grown by 0.10 um, must stand half of npc.2 from the edge
+    result = compacted("sky130_pc_edge")
+    [cut] = [box for kind, box in result.drawing.paint if kind == "pc"]
+    margin = rule("npc.2") // 2 + rule("npc enclosure of poly contact")
+    assert cut[0] == margin and cut[2] <= result.width - margin
+
+
+def test_poly_and_poly_contacts_keep_clear_of_the_rail_taps():
+    for name in FEASIBLE:
+        for kind, box in compacted(name).drawing.paint:
+            if kind == "poly":
+                assert t.PTAP_TOP + rule("poly.5") <= box[1] and box[3] <= t.NTAP_BOTTOM - rule("poly.5"), name
+            if kind == "pc":
+                assert t.PTAP_TOP + rule("licon.9 + psdm.5a") <= box[1], name
+
+
+def test_one_net_corner_to_corner_is_kept_apart():
+    li1 = [box for kind, box in compacted("sky130_corner_drift").drawing.paint if kind == "locali"]
+    for first in li1:
+        for second in li1:
+            gaps = (max(second[0] - first[2], first[0] - second[2]), max(second[1] - first[3], first[1] - second[3]))
+            assert not (gaps[0] >= 0 and gaps[1] >= 0 and max(gaps) < rule("li.3")), (first, second)
+
+
+def test_contacts_made_one_cut_read_back(tmp_path):
+    result = compacted("sky130_tied_pcs")
+    assert len([box for kind, box in result.drawing.paint if kind == "pc"]) == 2
+    assert result.places["ga"] == result.places["gb"]
+    mag, _, _ = build.build_drawing(result.drawing, tmp_path)
+    assert magread.check(stick_cell("sky130_tied_pcs"), mag) == []

@@ -75,22 +75,27 @@ def _spacings():
 
 
 SPACINGS = _spacings()
+NOTCH_ROUNDS = 20
+COLORS_BY_LAYER = {layer: width for layer, width in COLORS.values()}
 
 # x: distance from each cell edge, half of the layer's spacing so that any neighbour keeps it
+# of a poly contact, the NPC that Magic grows around it, which it merges only inside one cell
 EDGE_MARGINS = {
     "mvndiff": t.DIFF_EDGE, "mvpdiff": t.DIFF_EDGE, "poly": rule("poly.2") // 2, "locali": rule("li.3") // 2,
     "metal1": rule("met1.2") // 2, "mcon": rule("mcon.2") // 2,
-    "mvndc": rule("licon.2") // 2, "mvpdc": rule("licon.2") // 2, "pc": rule("licon.2") // 2,
+    "mvndc": rule("licon.2") // 2, "mvpdc": rule("licon.2") // 2,
+    "pc": rule("npc.2") // 2 + rule("npc enclosure of poly contact"),
 }
 
-# y: the band that each layer must stay in
+# y: the band that each layer must stay in; poly and poly contacts keep clear of the taps that a
+# tap cell of the mirrored row puts on the shared rail line
 REGIONS = {
     "mvndiff": (t.NDIFF_BOTTOM, t.NDIFF_TOP),
     "mvpdiff": (t.PDIFF_BOTTOM, t.PDIFF_TOP),
     "mvndc": (t.NDIFF_BOTTOM, t.NDIFF_TOP),
     "mvpdc": (t.PDIFF_BOTTOM, t.PDIFF_TOP),
-    "pc": (None, t.POLY_CONTACT_TOP),
-    "poly": (rule("poly.2") // 2, t.HEIGHT - rule("poly.2") // 2),
+    "pc": (t.PTAP_TOP + rule("licon.9 + psdm.5a"), t.POLY_CONTACT_TOP),
+    "poly": (t.PTAP_TOP + rule("poly.5"), t.NTAP_BOTTOM - rule("poly.5")),
     "locali": (-t.LI_RAIL_HALF, t.HEIGHT + t.LI_RAIL_HALF),
     "mcon": (-rule("mcon.1") // 2, t.HEIGHT + rule("mcon.1") // 2),
     "metal1": (-t.RAIL_WIDTH // 2, t.HEIGHT + t.RAIL_WIDTH // 2),
@@ -180,6 +185,8 @@ class _Compactor:
 
         self._components()
         self._twigs()
+        if self.nets.find(("net", "VGND")) == self.nets.find(("net", "VPWR")):
+            raise CompactError(f"cell {self.cell.name}: its twigs join VGND and VPWR")
         self._constraints()
         self._shapes()
         self._ties()
@@ -541,26 +548,41 @@ class _Compactor:
 
         # spacings between shapes that face each other
         shapes = [shape for shape in self.shapes if not (shape.rail and axis == "X")]
+        pairs = []
         for index, first in enumerate(shapes):
             for second in shapes[index + 1:]:
                 name = SPACINGS.get((first.layer, second.layer))
                 if name is None or first.owner == second.owner:
                     continue
                 space = rule(name)
-                first_low, first_high = self.span(first, other)
-                second_low, second_high = self.span(second, other)
                 if self.joined(first, second):
+                    pairs.append((first, second, space, name))
                     self.merging(first, second, axis, space, name, add)
                     continue
-                if self.exempt(first, second):
-                    continue
-                if not (first.rail or second.rail) and max(second_low - first_high, first_low - second_high) >= space:
+                if self.exempt(first, second) or self.gap(first, second, other) >= space:
                     continue
                 low, high = self.order(first, second, axis)
                 if low is None:
                     continue
                 add(low.high[axis], high.low[axis], space, f"{name} ({space} nm) from {low.what} to {high.what}")
 
+        # Shapes of one net that overlap now get no edge, since most stay together through their
+        # twigs; a pair that the solution moves into a notch gets one, and the pass runs again.
+        before = self.values[axis]
+        for _ in range(NOTCH_ROUNDS):
+            found = self.solve(axis, edges)
+            self.values[axis] = found
+            drifted = [pair for pair in pairs if self.notched(*pair, axis)]
+            self.values[axis] = before
+            if not drifted:
+                self.values[axis] = found
+                return
+            for first, second, space, name in drifted:
+                self.merging(first, second, axis, space, name, add, settle=True)
+        raise CompactError(f"cell {self.cell.name} can't be compacted in {axis}: shapes of one net still meet closer "
+                           f"than their rule after {NOTCH_ROUNDS} rounds")
+
+    def solve(self, axis, edges):
         nodes = sorted({edge[0] for edge in edges} | {edge[1] for edge in edges} | set(self.values[axis]), key=str)
         found = longest_paths(nodes, edges)
         if found is None:
@@ -569,39 +591,90 @@ class _Compactor:
             raise CompactError(f"cell {self.cell.name} can't be compacted in {axis}: these constraints and rules "
                                f"form a cycle of +{total} nm: " + "; ".join(reason.describe() for reason in cycle))
         origin = found[ORIGIN]
-        self.values[axis] = {node: value - origin for node, value in found.items()}
+        return {node: value - origin for node, value in found.items()}
 
-    def merging(self, first, second, axis, space, name, add):
-        """Two shapes that may merge must overlap or keep their rule apart, because the rule
-        forbids a notch between them as it forbids a gap between two nets. A pair that the current
-        places overlap, or put under half the rule apart, is made to touch, a pair further apart
-        keeps the rule, and a pair whose gap a third shape of theirs fills is left alone."""
+    def notched(self, first, second, space, name, axis):
+        """True when the current places leave two shapes of one net closer than their rule without
+        overlapping along an edge."""
+        along, across = self.gap(first, second, axis), self.gap(first, second, OTHER[axis])
+        if across >= space or along >= space or (along < 0 and across < 0) or self.bridged(first, second):
+            return False
+        if across < 0:
+            return along > 0
+        return axis == "X" and (along >= 0 or across > 0)
+
+    def merging(self, first, second, axis, space, name, add, settle=False):
+        """Two shapes that may merge must overlap along an edge or keep their rule apart, because
+        the rule forbids a notch or a corner between them as it forbids a gap between two nets.
+        A pair side by side that the current places put under half the rule apart is made to
+        touch, one further apart keeps the rule, and one whose gap a third shape of theirs fills
+        is left alone. A pair that meets corner to corner or stands diagonally keeps the rule in
+        x, and so does a pair stacked in y with a gap that the y pass left. A pair that overlaps
+        now is left alone unless settle is set, when a solution has moved it into a notch, and it
+        is then made to touch."""
         other = OTHER[axis]
-        sides = [self.span(shape, other) for shape in (first, second) if not shape.rail]
-        side_low, side_high = max(low for low, _ in sides), min(high for _, high in sides)
-        if side_low - side_high >= space:
+        along, across = self.gap(first, second, axis), self.gap(first, second, other)
+        if across >= space:
             return
-        low, high = self.order(first, second, axis)
-        if low is None:
-            return
-        gap_low, gap_high = self.at(low.high[axis], axis), self.at(high.low[axis], axis)
+        low, high = sorted((first, second), key=lambda shape: self.rank(shape, axis))
         touch = f"{name} ({space} nm) notch: {low.what} and {high.what} touch"
-        if gap_high <= gap_low:
-            if side_high > side_low:
+        apart = f"{name} ({space} nm) from {low.what} to {high.what} of one net"
+        if along < 0 and across < 0:
+            if settle:
                 add(high.low[axis], low.high[axis], 0, touch)
+            return
+        if not settle and self.bridged(first, second):
             return
 
-        if side_high > side_low:
-            for shape in self.shapes:
-                if shape.rail or shape is first or shape is second or not self.joined(shape, first):
-                    continue
-                along, across = self.span(shape, axis), self.span(shape, other)
-                if along[0] <= gap_low and gap_high <= along[1] and across[0] <= side_low and side_high <= across[1]:
-                    return
-            if 2 * (gap_high - gap_low) < space:
+        # side by side in this axis
+        if across < 0:
+            if 2 * along < space:
                 add(high.low[axis], low.high[axis], 0, touch)
-                return
-        add(low.high[axis], high.low[axis], space, f"{name} ({space} nm) from {low.what} to {high.what} of one net")
+            else:
+                add(low.high[axis], high.low[axis], space, apart)
+            return
+
+        # stacked in the other axis, or diagonal; only the x pass, the last, settles them
+        if axis == "Y":
+            return
+        if along < 0 and across == 0:
+            least = min(-along, COLORS_BY_LAYER.get(first.layer, 0))
+            add(high.low[axis], low.high[axis], least, f"{name} ({space} nm): {low.what} and {high.what} share an edge")
+            return
+        add(low.high[axis], high.low[axis], space, apart)
+
+    def gap(self, first, second, axis):
+        """The gap between the two shapes in the axis, negative where they overlap; a rail spans
+        every x."""
+        if axis == "X" and (first.rail or second.rail):
+            return -t.HEIGHT
+        first_low, first_high = self.span(first, axis)
+        second_low, second_high = self.span(second, axis)
+        return max(second_low - first_high, first_low - second_high)
+
+    def rank(self, shape, axis):
+        low, high = self.span(shape, axis)
+        return (low + high, shape.what)
+
+    def bridged(self, first, second):
+        """True when a third shape of theirs covers the box between the two shapes, in each axis
+        their overlap or the gap between them."""
+        box = {}
+        for axis in AXES:
+            if axis == "X" and (first.rail or second.rail):
+                box[axis] = self.span(second if first.rail else first, axis)
+                continue
+            first_low, first_high = self.span(first, axis)
+            second_low, second_high = self.span(second, axis)
+            inner = (max(first_low, second_low), min(first_high, second_high))
+            box[axis] = inner if inner[0] < inner[1] else (inner[1], inner[0])
+        for shape in self.shapes:
+            if shape.rail or shape is first or shape is second or not self.joined(shape, first):
+                continue
+            if all(self.span(shape, axis)[0] <= box[axis][0] and box[axis][1] <= self.span(shape, axis)[1]
+                   for axis in AXES):
+                return True
+        return False
 
     def order(self, first, second, axis):
         """The pair in the order that the current places give; None in y for a pair that overlaps

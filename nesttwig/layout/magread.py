@@ -277,7 +277,7 @@ def places(cell, layout):
                 if group.type == "POINT":
                     at = mark
                 elif group.type in CUTS:
-                    at = _cut(layout, group.type, name, mark, claimed)
+                    at = _cut(layout, group.type, name, mark)
                 else:
                     at = _transistor(layout, group.type, component, mark, claimed)
             found[name] = tuple(_units(cell, layout, name, value) for value in at)
@@ -306,7 +306,7 @@ def _claim(layout, name, region, claimed):
                        f"{_nm(region.box)} nm")
 
 
-def _cut(layout, kind, name, mark, claimed):
+def _cut(layout, kind, name, mark):
     cut, rule_name = CUTS[kind]
     found = [region for region in layout.regions.get(cut, []) if region.contains(mark)]
     if len(found) != 1:
@@ -319,7 +319,7 @@ def _cut(layout, kind, name, mark, claimed):
         shape = f"{width} x {height} nm" if region.solid else f"no plain rectangle ({width} x {height} nm around)"
         raise MagError(f"{layout.source}: {name} ({kind}): the {cut} cut at {_nm(region.box)} nm is {shape}, "
                        f"not {side} x {side} nm ({rule_name})")
-    _claim(layout, name, region, claimed)
+    # no claim: the compactor makes contacts of one net at one place into one cut
     return region.centre
 
 

@@ -45,6 +45,7 @@ TABLE = [
     Rule("poly.7", 250, "magic", "N-Diffusion overhang of nFET"),
     Rule("poly.8", 130, "magic", "poly overhang of transistor"),
     Rule("poly.13", 500, "magic", "MV NMOS minimum length"),
+    Rule("poly.5", 55, "magic", "poly spacing to diffusion tap"),
 
     # contacts
     Rule("licon.1", 170, "magic", "N-diffusion contact width"),
@@ -82,6 +83,7 @@ TABLE = [
     Rule("nsdm.2", 380, "klayout", "min. nsdm width in periphery"),
     Rule("psdm.1", 380, "klayout", "min. psdm spacing in periphery"),
     Rule("psdm.2", 380, "klayout", "min. psdm width in periphery"),
+    Rule("npc.2", 270, "klayout", "min. npc spacing"),
 
     # latch-up: the deck gives these in um in its message
     Rule("LU.2", 15000, "magic", "N-diff distance to P-tap must be"),
@@ -93,6 +95,7 @@ TABLE = [
     Rule("nsdm enclosure of n-diffusion", 125, "cif", "templayer baseNSDM", "bloat-or", 3),
     Rule("hvi enclosure of MV diffusion", 185, "cif", "or alldiffmv,mvvar", "grow"),
     Rule("hvi least width around a small p-tap", 840, "cif", "templayer small_ptap_mv thkox_area", "grow-min"),
+    Rule("npc enclosure of poly contact", 100, "cif", "layer NPC pc", "grow"),
 ]
 
 RULES = {rule.name: rule for rule in TABLE}
