@@ -111,8 +111,8 @@ Shapes of one net on one layer, or diffusion that twigs join, may merge, and the
 notch or a corner between them as it forbids a gap between two nets. So two of them must either
 overlap along an edge or keep their rule apart. A pair side by side that the current places put
 under half the rule apart is made to touch, a pair further apart keeps the rule, and a pair
-whose gap a third shape of theirs fills is left alone. A pair that meets corner to corner or
-stands diagonally keeps the rule in x. A pair that overlaps now gets no edge, because most such
+whose gap a third shape of theirs fills is left alone, with that shape kept over the gap in both
+axes. A pair that meets corner to corner or stands diagonally keeps the rule in x. A pair that overlaps now gets no edge, because most such
 pairs stay together through their twigs. When a solution moves one of them into a notch, it is
 made to touch and the pass is solved again, at most 20 times. Poly that lies within a gate column of its
 own device is that gate, so it is free of poly.4 against the device's diffusion, and against
@@ -160,16 +160,19 @@ breaks stops the build, so `make cells` runs this check on every compacted cell 
 Cases
 -----
 
-The first four cases were written with the compactor. The others come from two probes that
-hunted cells which the compactor accepted and drew wrong. Each built cells with Magic and let
-signoff judge them against hand-written CDL. The first built 18 cells, of which eight failed drc
-or lvs or their own read-back, and the second built 17 cells, of which seven failed drc,
-abutment or their read-back and one stopped the compactor with a Python error. Each finding was mended: the rule for shapes that may
-merge above (notches and corners of diffusion, met1, li1 and poly), diffusion through a gate,
-the rails' mcons, the taps and NPC of neighbouring cells, twigs of other colours on a pin, a
-short between VGND and VPWR, contacts made one cut in the read-back, the height of an NDC's
+The first four cases were written with the compactor. The others come from three probes. Each
+wrote cells, built them with Magic and let signoff judge them against hand-written CDL. The first
+two hunted cells that the compactor accepted and drew wrong. The first built 18 cells, of which
+eight failed drc or lvs or their own read-back, and the second built 17 cells, of which seven
+failed drc, abutment or their read-back and one stopped the compactor with a Python error. The
+third drew the cells that the library needs next (a multiplexer, a three-state inverter and
+buffers of drive 4) and found two drawable buffers refused, because a twig that filled a notch
+was not kept over it. Each finding was mended: the rule for shapes that may merge above (notches
+and corners of diffusion, met1, li1 and poly, and the twigs that fill them), diffusion through a
+gate, the rails' mcons, the taps and NPC of neighbouring cells, twigs of other colours on a pin,
+a short between VGND and VPWR, contacts made one cut in the read-back, the height of an NDC's
 diffusion (doc/technology.rst) and a sticky pin label, which Magic would otherwise shrink where
-it covers an mcon. The mended compactor refuses seven of the probes' cells with a message that
+it covers an mcon. The mended compactor refuses nine of the probes' cells with a message that
 names the rule, and draws the others so that signoff passes them.
 
 .. list-table::
@@ -205,13 +208,20 @@ names the rule, and draws the others so that signoff passes them.
      - a contact at the cell's edge, four fingers, turned devices, contacts between devices,
        three contacts side by side, a pin far from its twig, wide twigs, poly over the p-channel
        row, two contacts made one cut, and li1 of one net meeting corner to corner
+   * - sky130_mux2.sticks, sky130_tinv.sticks
+     - a full 2-input multiplexer with input inverters and a three-state inverter, both
+       with 1.00 um p-channel devices where a gate's poly must come down into the gap
+   * - sky130_buf4_f2.sticks, sky130_buf4_f3.sticks, sky130_buf4_shared.sticks,
+       sky130_buf4_f4.sticks, sky130_buf4_x4.sticks
+     - buffers whose output inverter has two, three or four fingers, the last of full columns with
+       li1 twigs that fill the notches between its source straps and the rails
    * - sky130_diff_across_gate.sticks, sky130_narrow_poly.sticks, sky130_mc_on_vgnd.sticks,
        sky130_poly_to_pin.sticks, sky130_short_rails.sticks, sky130_corner_li1.sticks,
-       sky130_poly_top3.sticks
+       sky130_poly_top3.sticks, sky130_mux2_w170.sticks, sky130_mux2_shared_out.sticks
      - cells that the compactor refuses, each comment saying why
 
 doc/compactor_benchmark.rst gives each case's width and compaction time, with ne_inv_1 beside the
-width that its generator drew. studies/compactor_cases.sh builds the 23 cases that can be
+width that its generator drew. studies/compactor_cases.sh builds the 30 cases that can be
 compacted, with their hand-written CDL in tests/cases, and runs signoff's drc, abutment, lvs, pex
 and lef on them beside the tap cell. On commit 77c640f all five passed, so the part's shapes of
 devices of two, three and four fingers have passed drc and lvs, in cases and not yet in a
@@ -226,9 +236,18 @@ Limits
   would overlap without being one cut, which licon.2 forbids, and the wider diffusion would reach
   under the narrower device's poly (poly.4). The compactor reports such a cell as infeasible,
   and a width step needs a column that the part does not draw yet.
-- An n-channel device of fingers wider than 0.57 um puts its source strap closer than li.3
-  to the VGND li1 rail, which makes a notch that no place mends. With 0.65 um fingers
-  (NHV_W195_F3) the strap stands 0.13 um above the rail and the compactor reports the notch.
+- An n-channel device of fingers wider than 0.57 um, or a p-channel device turned M 0 -1 of
+  fingers wider than 1.42 um, puts its source strap closer than li.3 to its li1 rail, a notch
+  that no place of the device mends. The compactor refuses it unless an li1 twig between the
+  strap and the rail fills the notch, as in sky130_buf4_x4.sticks. Without one, 0.65 um fingers
+  (NHV_W195_F3) leave the strap 0.13 um above the rail.
+- The gate contacts of a transmission gate need room in the gap between the rows, so a gate whose
+  p-channel device is 1.70 um wide can't have its contacts there (sky130_mux2_w170.sticks). The
+  starting widths of ne_mux2_1 can't be drawn this way, and sky130_mux2.sticks uses 1.00 um.
+- met1 of another net may cross a pin's li1 bar and leave it fewer than two free met1 tracks, as
+  TE does over A in sky130_tinv.sticks. The compactor does not keep the tracks clear.
+- Compacting a written-back cell again can move a pin or a contact that a touch raised in y to a
+  lower place; the width stays. tests/test_compact.py lists the seven cases.
 - Pairs are ordered by the suggested places, and the choice between touching and keeping the rule
   for shapes that may merge is made on them too. A suggestion that puts a contact above a
   device's li1 where it should stand beside it can make a feasible cell infeasible, so

@@ -182,6 +182,7 @@ class _Compactor:
         self.channels = {}      # device: its gates over the diffusion
         self.gated = {}         # net: devices whose gate it is
         self.tied = set()       # pairs of cuts that are one cut
+        self.bridges = []       # shapes that the y pass keeps over a notch, to be kept there in x
 
         self._components()
         self._twigs()
@@ -546,6 +547,11 @@ class _Compactor:
                 add((ORIGIN, tracks[0]), self.anchors[name]["Y"], 0, f"pin {name} stays on the met1 tracks")
                 add(self.anchors[name]["Y"], (ORIGIN, tracks[-1]), 0, f"pin {name} stays on the met1 tracks")
 
+        # bridges of the y pass
+        if axis == "X":
+            for shape, anchors, text in self.bridges:
+                self.cover(shape, anchors, axis, text, add)
+
         # spacings between shapes that face each other
         shapes = [shape for shape in self.shapes if not (shape.rail and axis == "X")]
         pairs = []
@@ -597,7 +603,7 @@ class _Compactor:
         """True when the current places leave two shapes of one net closer than their rule without
         overlapping along an edge."""
         along, across = self.gap(first, second, axis), self.gap(first, second, OTHER[axis])
-        if across >= space or along >= space or (along < 0 and across < 0) or self.bridged(first, second):
+        if across >= space or along >= space or (along < 0 and across < 0) or self.bridge(first, second):
             return False
         if across < 0:
             return along > 0
@@ -623,7 +629,19 @@ class _Compactor:
             if settle:
                 add(high.low[axis], low.high[axis], 0, touch)
             return
-        if not settle and self.bridged(first, second):
+        # a pair that a third shape of theirs joins needs no spacing, and a bridge over a notch
+        # must stay there for as long as the pair relies on it
+        found = None if settle else self.bridge(first, second)
+        if along >= space:
+            if found is None and (across < 0 or axis == "X"):
+                add(low.high[axis], high.low[axis], space, apart)
+            return
+        if found is not None:
+            shape, anchors = found
+            text = f"{shape.what} fills the gap between {low.what} and {high.what}"
+            self.cover(shape, anchors, axis, text, add)
+            if axis == "Y":
+                self.bridges.append((shape, anchors, text))
             return
 
         # side by side in this axis
@@ -643,6 +661,11 @@ class _Compactor:
             return
         add(low.high[axis], high.low[axis], space, apart)
 
+    def cover(self, shape, anchors, axis, text, add):
+        low_edge, high_edge = anchors[axis]
+        add(shape.low[axis], low_edge, 0, text)
+        add(high_edge, shape.high[axis], 0, text)
+
     def gap(self, first, second, axis):
         """The gap between the two shapes in the axis, negative where they overlap; a rail spans
         every x."""
@@ -656,25 +679,30 @@ class _Compactor:
         low, high = self.span(shape, axis)
         return (low + high, shape.what)
 
-    def bridged(self, first, second):
-        """True when a third shape of theirs covers the box between the two shapes, in each axis
-        their overlap or the gap between them."""
-        box = {}
+    def bridge(self, first, second):
+        """A third shape of theirs that covers the box between the two shapes, in each axis their
+        overlap or the gap between them, with the anchors of that box's edges; None if there is
+        none."""
+        box, anchors = {}, {}
         for axis in AXES:
             if axis == "X" and (first.rail or second.rail):
-                box[axis] = self.span(second if first.rail else first, axis)
+                shape = second if first.rail else first
+                box[axis], anchors[axis] = self.span(shape, axis), (shape.low[axis], shape.high[axis])
                 continue
-            first_low, first_high = self.span(first, axis)
-            second_low, second_high = self.span(second, axis)
-            inner = (max(first_low, second_low), min(first_high, second_high))
-            box[axis] = inner if inner[0] < inner[1] else (inner[1], inner[0])
+            lows = sorted((first, second), key=lambda shape: self.at(shape.low[axis], axis))
+            highs = sorted((first, second), key=lambda shape: self.at(shape.high[axis], axis))
+            inner = (self.at(lows[1].low[axis], axis), self.at(highs[0].high[axis], axis))
+            if inner[0] < inner[1]:
+                box[axis], anchors[axis] = inner, (lows[1].low[axis], highs[0].high[axis])
+            else:
+                box[axis], anchors[axis] = (inner[1], inner[0]), (highs[0].high[axis], lows[1].low[axis])
         for shape in self.shapes:
             if shape.rail or shape is first or shape is second or not self.joined(shape, first):
                 continue
             if all(self.span(shape, axis)[0] <= box[axis][0] and box[axis][1] <= self.span(shape, axis)[1]
                    for axis in AXES):
-                return True
-        return False
+                return shape, anchors
+        return None
 
     def order(self, first, second, axis):
         """The pair in the order that the current places give; None in y for a pair that overlaps
