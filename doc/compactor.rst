@@ -223,7 +223,7 @@ names the rule, and draws the others so that signoff passes them.
 doc/compactor_benchmark.rst gives each case's width and compaction time, with ne_inv_1 beside the
 width that its generator drew. studies/compactor_cases.sh builds the 30 cases that can be
 compacted, with their hand-written CDL in tests/cases, and runs signoff's drc, abutment, lvs, pex
-and lef on them beside the tap cell. On commit 77c640f all five passed, so the part's shapes of
+and lef on them beside the tap cell. On commit dd48945 all five passed, so the part's shapes of
 devices of two, three and four fingers have passed drc and lvs, in cases and not yet in a
 library cell.
 tests/test_compact.py holds the compactor's tests and tests/test_magread.py the reader's.
