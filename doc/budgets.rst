@@ -3,7 +3,7 @@ Budgets
 
 CI must end within 60 minutes on a machine of two cores. .ci/run prints the wall time of each
 step, and this table holds the figures of one run on two cores. The run was `bash .ci/run` on a
-clean clone of commit 29b3be4, under `taskset -c 0,1` with an empty HOME, on 2026-12-20 (Intel
+clean clone of commit 628a507, under `taskset -c 0,1` with an empty HOME, on 2026-12-20 (Intel
 Xeon at 2.00 GHz, two of its cores).
 
 .. list-table::
@@ -16,25 +16,25 @@ Xeon at 2.00 GHz, two of its cores).
      - 31 s
      - 2 min
    * - pytest, without flows
-     - 150 s
+     - 149 s
      - 2 min
    * - build 4 cells (compactor or generator, Magic, the stream step and the layout check)
      - 3 s
      - 2 min for 11 cells
    * - extract 4 cells (signoff extract)
-     - 4 s
+     - 3 s
      - 2 min for 11 cells
    * - characterise 4 cells at 2 corners, 2 workers
-     - 31 s
+     - 29 s
      - 10 min
    * - synthesise, place and route the block
      - not built yet
      - 6 min
    * - signoff run
-     - 20 s
+     - 22 s
      - 25 min
    * - total
-     - 239 s
+     - 237 s
      - about 50 min
 
 The rows that are not built yet keep the plan's estimates. pytest holds eleven ngspice sessions

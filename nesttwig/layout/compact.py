@@ -5,7 +5,8 @@ fixed offsets, so each rule of the table between two shapes becomes a difference
 template fixes y for the rails, the bands and the two device rows. One pass solves y and then one
 solves x, each by longest paths from the origin over the stick diagram's own constraints, the
 twigs' straightness and the spacings between shapes that face each other in the other axis,
-ordered as the suggested places order them. The width is then rounded up to whole sites.
+ordered as the suggested places order them; a pass is solved again while its solution leaves
+shapes of one net in a notch. The width is then rounded up to whole sites.
 """
 
 import argparse
@@ -75,7 +76,7 @@ def _spacings():
 
 
 SPACINGS = _spacings()
-NOTCH_ROUNDS = 20
+NOTCH_ROUNDS = 20              # solutions of one pass at most
 COLORS_BY_LAYER = {layer: width for layer, width in COLORS.values()}
 
 # x: distance from each cell edge, half of the layer's spacing so that any neighbour keeps it
