@@ -80,7 +80,7 @@ def test_missing_file_fails(tmp_path):
     ("rect 50 115 150 245", "rect 50 115 150", "four integers"),
     ("rect 50 115 150 245", "rect 50 115 150 2x5", "four integers"),
     ("magscale 1 2", "magscale 1 1", "magscale must be 1 2"),
-    ("tech sky130A", "tech sky130B", "technology must be sky130A"),
+    ("tech sky130A", "tech nokit", "technology must be sky130A"),
     ("rlabel space 416 720 416 720 0 p", "flabel space 416 720 416 720 0 p", "expected an rlabel or port"),
     ("<< labels >>\n", "<< labels >>\nport 7 nsew\n", "must follow the rlabel"),
     ("<< properties >>", "use other other_0\n<< properties >>", "cell uses are not read"),
