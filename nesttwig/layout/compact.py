@@ -423,7 +423,7 @@ class _Compactor:
         if second is None:
             second = Vertex({"X": first.anchor["X"], "Y": (ORIGIN, RAILS[second_rail][1])}, second_rail)
 
-        suggested = [{axis: self.suggested(vertex, axis) for axis in AXES} for vertex in (first, second)]
+        suggested = [{axis: self.at(vertex.anchor[axis], axis) for axis in AXES} for vertex in (first, second)]
         same = {axis: suggested[0][axis] == suggested[1][axis] for axis in AXES}
         if not (same["X"] or same["Y"]):
             raise CompactError(f"cell {self.cell.name}: the {where} runs from {first.what} to {second.what}, which "
@@ -440,7 +440,7 @@ class _Compactor:
         half = width // 2
         low, high = {}, {}
         for axis in AXES:
-            ordered = sorted((first, second), key=lambda vertex: self.suggested(vertex, axis))
+            ordered = sorted((first, second), key=lambda vertex: self.at(vertex.anchor[axis], axis))
             low[axis] = (ordered[0].anchor[axis][0], ordered[0].anchor[axis][1] - half)
             high[axis] = (ordered[1].anchor[axis][0], ordered[1].anchor[axis][1] + half)
         layer = COLORS[twig.color][0]
@@ -450,12 +450,6 @@ class _Compactor:
         shape = Shape(layer, low, high, f"twig {index + 1}", net, group, what=f"{twig.color} twig at {twig.place}")
 
         self.shapes.append(shape)
-
-    def suggested(self, vertex, axis):
-        node, offset = vertex.anchor[axis]
-        if node == ORIGIN:
-            return offset
-        return self.values[axis][node] + offset
 
     def _ties(self):
         """Cuts of one net that the suggested places put on top of each other become one cut."""
@@ -579,7 +573,7 @@ class _Compactor:
         for _ in range(NOTCH_ROUNDS):
             found = self.solve(axis, edges)
             self.values[axis] = found
-            drifted = [pair for pair in pairs if self.notched(*pair, axis)]
+            drifted = [pair for pair in pairs if self.notched(*pair[:3], axis)]
             self.values[axis] = before
             if not drifted:
                 self.values[axis] = found
@@ -600,7 +594,7 @@ class _Compactor:
         origin = found[ORIGIN]
         return {node: value - origin for node, value in found.items()}
 
-    def notched(self, first, second, space, name, axis):
+    def notched(self, first, second, space, axis):
         """True when the current places leave two shapes of one net closer than their rule without
         overlapping along an edge."""
         along, across = self.gap(first, second, axis), self.gap(first, second, OTHER[axis])

@@ -15,7 +15,7 @@ from pathlib import Path
 from nesttwig.sticks.check import violations
 from nesttwig.tech import TechnologyError
 from nesttwig.tech.rules import rule
-from nesttwig.tech.sky130 import device, turn
+from nesttwig.tech.sky130 import device, turn, turned_box
 
 TECH = "sky130A"
 MAGSCALE = (1, 2)
@@ -337,7 +337,8 @@ def _transistor(layout, kind, component, mark, claimed):
 
     # the k gates of the device's size nearest the label
     gate = GATES[drawn.prefix]
-    size = (10 * drawn.length, 10 * drawn.finger)
+    channels = [turned_box(move, box) for box in drawn.channels()]
+    size = (channels[0][2] - channels[0][0], channels[0][3] - channels[0][1])
     found = [region for region in layout.regions.get(gate, []) if region.solid and region.size == size]
     if len(found) < drawn.fingers:
         raise MagError(f"{layout.source}: {name} ({kind}) needs {drawn.fingers} {gate} gate"
@@ -356,7 +357,7 @@ def _transistor(layout, kind, component, mark, claimed):
            max(region.box[2] for region in gates), max(region.box[3] for region in gates))
     centre = _centre(box)
     offsets = sorted((region.centre[0] - centre[0], region.centre[1] - centre[1]) for region in gates)
-    expected = sorted(move(x, 0) for x in drawn.gates())
+    expected = sorted(_centre(box) for box in channels)
     if offsets != expected:
         raise MagError(f"{layout.source}: {name} ({kind}): the gates nearest its label stand at "
                        f"{_nm(offsets)} nm from their centre {_nm(centre)}, not at {_nm(expected)}")
