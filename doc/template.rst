@@ -7,7 +7,7 @@ giving every layer that crosses a cell edge fixed edges in y: the rails, the n-w
 PSDM implants, the HVNTM tip implant and the HVI thick-oxide marker. The devices sit between these
 bands, and everything inside a cell is free.
 
-All numbers are in nesttwig/layout/template.py, each derived from the rule table of
+All numbers are in nesttwig/tech/template.py, each derived from the rule table of
 nesttwig/tech/rules.py. The Magic deck is the DRC section of sky130A.tech, and the KLayout deck is
 sky130A_mr.drc. Rules of the GDS output section of sky130A.tech, which carry no rule names, are
 cited by their layer. tests/test_rules.py reads every value back out of the deck text, and the

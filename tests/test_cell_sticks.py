@@ -4,7 +4,8 @@ import dataclasses
 
 import pytest
 
-from nesttwig.layout import build, macro, template as t
+from nesttwig.layout import build, macro
+from nesttwig.tech import template as t
 from nesttwig.sticks import read, read_file, reach, solve, violations, write
 from nesttwig.tech.sky130 import SKY130
 

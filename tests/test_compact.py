@@ -4,7 +4,8 @@ import functools
 
 import pytest
 
-from nesttwig.layout import build, magread, template as t
+from nesttwig.layout import build, magread
+from nesttwig.tech import template as t
 from nesttwig.layout.compact import CompactError, _Compactor, compact, compact_file, main
 from nesttwig.sticks import CircularConstraint, SticksError, read, reach, solve, violations, write
 from nesttwig.sticks.model import Point

@@ -5,7 +5,8 @@ import dataclasses
 import klayout.db as db
 import pytest
 
-from nesttwig.layout import build, manual, template as t
+from nesttwig.layout import build, manual
+from nesttwig.tech import template as t
 from nesttwig.tech.rules import rule
 
 LICON9 = rule("licon.9")

@@ -3,7 +3,8 @@
 import klayout.db as db
 import pytest
 
-from nesttwig.layout import build, stream, template as t
+from nesttwig.layout import build, stream
+from nesttwig.tech import template as t
 
 
 @pytest.fixture(scope="module")

@@ -4,7 +4,8 @@ A diode-connected n-channel device holds node n1 at VGND, which turns on the p-c
 that drives HI from VPWR. HI then turns on the n-channel device that drives LO from VGND.
 """
 
-from nesttwig.layout import parts, template as t
+from nesttwig.layout import parts
+from nesttwig.tech import template as t
 
 NAME = "ne_conb_1"
 SITES = 5

@@ -2,7 +2,8 @@
 n-tap keeps the well overlap of diff/tap.19 on both sides at the end of a row.
 """
 
-from nesttwig.layout import parts, template as t
+from nesttwig.layout import parts
+from nesttwig.tech import template as t
 
 NAME = "ne_tapvpwrvgnd_1"
 SITES = 2

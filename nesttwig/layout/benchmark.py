@@ -15,7 +15,7 @@ from nesttwig.char.benchmark import commit, machine
 from nesttwig.sticks import read_file, reach
 from nesttwig.tech.sky130 import SKY130
 
-from . import template as t
+from nesttwig.tech import template as t
 from .compact import compact
 
 # widths that the cells' hand-written generators drew before the compactor

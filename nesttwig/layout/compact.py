@@ -22,9 +22,10 @@ from nesttwig.sticks.check import ORIGIN, longest_paths, positive_cycle, relatio
 from nesttwig.sticks.model import Branch, Point, Reference
 from nesttwig.sticks.parse import references
 from nesttwig.tech.rules import rule
+from nesttwig.tech import template as t
 from nesttwig.tech.sky130 import COLORS, CONTACTS, SKY130, device, turn, turned_box
 
-from . import parts, template as t
+from . import parts
 
 
 class CompactError(Exception):

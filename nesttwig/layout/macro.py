@@ -14,7 +14,7 @@ from nesttwig.sticks.model import EDGES
 from nesttwig.sticks.parse import references
 from nesttwig.tech.sky130 import COLORS
 
-from . import template as t
+from nesttwig.tech import template as t
 
 
 class MacroError(Exception):

@@ -2,7 +2,7 @@
 
 from nesttwig.tech.sky130 import SKY130
 
-from . import template as t
+from nesttwig.tech import template as t
 from .magic import Drawing
 
 

@@ -7,7 +7,7 @@ reach both cell edges, so neighbours always merge.
 
 import klayout.db as db
 
-from . import template as t
+from nesttwig.tech import template as t
 
 
 class StreamError(Exception):

@@ -13,7 +13,7 @@ import re
 from dataclasses import dataclass
 from fractions import Fraction
 
-from nesttwig.layout import template
+from nesttwig.tech import template
 from nesttwig.tech.rules import rule
 
 from . import Technology, TechnologyError, integers, shown

@@ -7,7 +7,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from nesttwig.layout import parts, template as t
+from nesttwig.layout import parts
+from nesttwig.tech import template as t
 from nesttwig.layout.magic import Drawing, um
 from nesttwig.sticks.model import Orientation
 
