@@ -60,6 +60,11 @@ def models_path():
     return kit_path("libs.tech/combined/sky130.lib.spice")
 
 
+def model_lines(process):
+    """The deck lines that load the kit's models for a process corner."""
+    return [f'.lib "{models_path()}" {process}']
+
+
 def subckt_ports(netlist, cell):
     """The port order of the cell's .subckt line."""
     path = Path(netlist)
@@ -107,7 +112,7 @@ class Bench:
     def deck(self):
         vdd = self.corner.vdd
         lines = [f"* {self.cell} at {self.corner.name}, nest-twig characterisation",
-                 f'.lib "{models_path()}" {self.corner.process}',
+                 *model_lines(self.corner.process),
                  f".temp {self.corner.temp:g}", f".param vdd={vdd:g}", f'.include "{Path(self.netlist).resolve()}"']
         lines += [f"v{node(port)} {node(port)} 0 {volts:g}" for port, volts in self.supplies.items()]
         lines += [f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in self.inputs]
