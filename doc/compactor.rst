@@ -124,6 +124,32 @@ rechecked.
 A signal connector is an li1 pin, so only an li1 twig may end on it, and only li1 and met1 twigs
 may end on a rail. Poly, diffusion and met1 reach a pin through a contact.
 
+Nested cells
+------------
+
+A cell that must hold two equal parts places one nested cell twice. Constraints are differences,
+so they can't say that one part mirrors another, but one nested cell placed twice gives equal
+geometry by construction. ne_mux2_1 builds its two data paths this way, because a schematic study
+found about 3 % of skew for each femtofarad of imbalance on one input inverter's output.
+
+The compactor compacts a nested cell once, on its own, with the template's rows and rails. Its
+signal connectors are plain points there, with no pin bar, and any colour may end on them. Each
+instance then becomes one block of the nested cell's shapes that hangs off a single x node, so
+the outer x pass moves the block as a whole and never changes its inside. The block keeps the
+template's y, so an instance stands at Y = 0, placed as N 1 0 or mirrored about a vertical axis
+as M 0 1, which maps (x, y) to (-x, y) about the instance's X. The block's nets join the outer
+ones through its signal connectors and rails, and its diffusion stays its own. A twig of the
+outer cell that ends on an instance's connector must have the colour of a twig inside that ends
+there, so that the two meet on one layer. The outer cell's rules apply between the block's
+shapes and everything else, while the pairs inside the block were settled when it was compacted.
+
+The .mag marks each instance at its X and each part of it as INSTANCE.NAME, connectors included.
+The read-back takes the instance's place from its mark, moves each part back into the nested
+cell's coordinates, and holds every instance to the nested cell's own constraints as well as the
+outer cell to its own. The stick file is written back with the nested definition's compacted
+places. tests/cases/sky130_nested_buffer.sticks is the smallest case: an inverter placed twice,
+the second mirrored, the first output crossing to the second gate on met1.
+
 An infeasible cell is a cycle of positive weight. The compactor reports it with every constraint
 and rule on the cycle and its sum, for example for tests/cases/sky130_spacing_under_rule.sticks:
 
@@ -231,7 +257,8 @@ tests/test_compact.py holds the compactor's tests and tests/test_magread.py the 
 Limits
 ------
 
-- Instances of other cells are refused. The nested cell of ne_mux2_1's data path is the next step.
+- An instance is placed only as N 1 0 or M 0 1 and at Y = 0, and the parent's twigs reach it only
+  through its connectors. Its diffusion can't be shared with the parent's devices.
 - Two devices of different widths can't share a contact column. Their cuts differ in length and
   would overlap without being one cut, which licon.2 forbids, and the wider diffusion would reach
   under the narrower device's poly (poly.4). The compactor reports such a cell as infeasible,

@@ -42,6 +42,8 @@ PROBED = ["sky130_diff_strip_gap", "sky130_diff_strip_near", "sky130_met1_bridge
           "sky130_tied_pcs", "sky130_corner_drift", "sky130_mux2", "sky130_tinv", "sky130_buf4_f2", "sky130_buf4_f3",
           "sky130_buf4_shared", "sky130_buf4_f4", "sky130_buf4_x4"]
 FEASIBLE |= {name: (CASES / f"{name}.sticks", ()) for name in PROBED}
+NESTED_BUFFER = CASES / "sky130_nested_buffer.sticks"
+FEASIBLE["sky130_nested_buffer"] = (NESTED_BUFFER, ())
 
 SUPPLIES = "CONNECTOR (power): VPWR 0,814, VPB 0,814; CONNECTOR (ground): VGND 0,0, VNB 0,0;"
 
@@ -240,7 +242,7 @@ def test_drawing_holds_every_component_at_its_place(name):
     result = compacted(name)
     painted = set(result.drawing.paint)
     for group in result.cell.groups:
-        if group.type in ("CONNECTOR", "POINT"):
+        if group.type in ("CONNECTOR", "POINT") or group.cell is not None:
             continue
         for component in group.components:
             x, y = result.places[component.name]
@@ -263,7 +265,7 @@ def test_macro_is_not_compacted():
     (INVERTER, [("VPB 48,814;", "VPB 48,814, VDD 100,814;")], "no rail or well for the power connector VDD"),
     (INVERTER, [("li1: A = gc A;", "li1: A = gc A;\nli1: = mn.source VNB;")], "a twig joins VNB"),
     (INVERTER, [("COMPONENTS\n", "  CELL inner 1 2 COMPONENTS POINT: q 0,0; TWIGS CONSTRAINTS END\n"
-                                 "COMPONENTS\ninner: u 100,400;\n")], "u is an instance of cell inner"),
+                                 "COMPONENTS\ninner: u 100,400;\n")], "instance u of inner stands at y = 2000 nm"),
     (INVERTER, [("VNB.X = VPB.X", "VGND.X = VPB.X")], "VGND stands for its whole rail"),
     (INVERTER, [("ne_inv_1 1 2", "ne_inv_1 1 4")], "2.5 nm, and the template.s places need a unit that divides the 5 nm grid"),
 ])
@@ -473,3 +475,92 @@ def test_widest_fingers_whose_source_strap_keeps_off_the_rail(old, new, refused)
         with pytest.raises(CompactError, match="cycle of \\+5 nm") as error:
             compact(cell)
         assert refused in str(error.value)
+
+
+# instances of a nested cell
+
+def test_instances_are_one_block_and_its_mirror_image():
+    work = _Compactor(stick_cell("sky130_nested_buffer"))
+    work.run()
+
+    def drawn(owner, sign):
+        origin = work.at((owner, 0), "X")
+        found = set()
+        for shape in work.shapes:
+            if shape.owner == owner:
+                x1, x2 = (sign * (value - origin) for value in work.span(shape, "X"))
+                found.add((shape.layer, min(x1, x2), *work.span(shape, "Y"), max(x1, x2)))
+        return found
+
+    first, second = drawn("first", 1), drawn("second", -1)
+    assert first and first == second
+    assert work.at(("first", 0), "X") < work.at(("second", 0), "X")
+
+
+def test_nested_cell_is_written_back_with_its_compacted_places():
+    result = compacted("sky130_nested_buffer")
+    [back] = read(write([result.cell]), SKY130)
+    [inner] = back.cells
+    x, y = result.marks["first.mn"]
+    assert inner.components()["mn"].point == ((x - result.places["first"][0]) // UNIT, y // UNIT)
+    assert violations(inner) == []
+
+
+def test_nested_cell_marks_every_part_of_each_instance():
+    result = compacted("sky130_nested_buffer")
+    first_gate, second_gate = result.marks["first.gc"], result.marks["second.gc"]
+    origin_first, origin_second = result.places["first"][0], result.places["second"][0]
+    assert first_gate[0] - origin_first == origin_second - second_gate[0] > 0
+    assert first_gate[1] == second_gate[1]
+    parts = {"gc", "mn", "mp", "A", "Y"}
+    assert {name for name in result.marks if "." in name} == {f"{instance}.{part}" for instance in ("first", "second")
+                                                             for part in parts}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("second M 0 1 600,0", "second N -1 0 600,0", "placed only as N 1 0 or mirrored as M 0 1"),
+    ("second M 0 1 600,0", "second M 0 1 600,10", r"its Y is 0"),
+    ("li1: A = first.A A;", "met1: A = first.A A;", r"met1 twig .* ends on first.A, where li1 of cell inverter"),
+    ("li1: = down second.A;", "li1: = down;", r"no twig ends on its connector\(s\) A"),
+])
+def test_instance_that_is_refused(old, new, message):
+    text = NESTED_BUFFER.read_text()
+    if new == "li1: = down;":
+        # the nested cell loses the twig to its own A
+        text = text.replace("  li1: A = gc A;\n", "").replace("li1: = down second.A;", "li1: = down 456,300;")
+    else:
+        text = text.replace(old, new)
+    with pytest.raises((CompactError, SticksError), match=message):
+        cells = read(text, SKY130)
+        reach(cells, SKY130)
+        compact(cells[0])
+
+
+@pytest.fixture(scope="module")
+def nested_mag(tmp_path_factory):
+    mag, _, _ = build.build_drawing(compacted("sky130_nested_buffer").drawing, tmp_path_factory.mktemp("nested"))
+    return mag
+
+
+def test_built_nested_cell_meets_both_stick_cells(nested_mag):
+    assert magread.check(stick_cell("sky130_nested_buffer"), nested_mag) == []
+
+
+def test_part_of_the_mirrored_instance_moved_breaks_the_nested_cells_constraint(nested_mag, tmp_path):
+    lines = nested_mag.read_text().splitlines()
+    [index] = [number for number, line in enumerate(lines) if line.endswith(" second.A")]
+    words = lines[index].split()
+    words[4], words[6] = str(int(words[4]) + 1), str(int(words[6]) + 1)
+    lines[index] = " ".join(words)
+    path = tmp_path / nested_mag.name
+    path.write_text("\n".join(lines) + "\n")
+    broken = [str(violation) for violation in magread.check(stick_cell("sky130_nested_buffer"), path)]
+    assert broken == [f"instance second: gc.Y = A.Y (statement at 26:3): 300 against 301"]
+
+
+def test_instance_without_its_mark_fails(nested_mag, tmp_path):
+    lines = [line for line in nested_mag.read_text().splitlines() if not line.endswith(" second")]
+    path = tmp_path / nested_mag.name
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(magread.MagError, match="second has no name label"):
+        magread.check(stick_cell("sky130_nested_buffer"), path)

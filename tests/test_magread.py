@@ -117,7 +117,7 @@ def test_layout_without_a_place_fails(tmp_path, old, new, message):
     ("NHV_W065: ma", "NHV_W060: ma", r"ma \(NHV_W060\) needs 1 mvnmos gate of 500 x 600 nm"),
     ("mp M 0 -1", "mp N 0 1", "orientation N 0 1"),
     ("COMPONENTS\n", "CELL inner 1 2 COMPONENTS POINT: q 0,0; TWIGS CONSTRAINTS END\nCOMPONENTS\ninner: u 0,0;\n",
-     "instances of cell inner are not read yet"),
+     "u has no name label"),
 ])
 def test_stick_cell_that_the_layout_cant_place_fails(old, new, message):
     with pytest.raises(MagError, match=message):

@@ -6,7 +6,9 @@ template fixes y for the rails, the bands and the two device rows. One pass solv
 solves x, each by longest paths from the origin over the stick diagram's own constraints, the
 twigs' straightness and the spacings between shapes that face each other in the other axis,
 ordered as the suggested places order them; a pass is solved again while its solution leaves
-shapes of one net in a notch. The width is then rounded up to whole sites.
+shapes of one net in a notch. The width is then rounded up to whole sites. A nested cell is
+compacted once on its own, and each instance of it becomes one rigid block of its shapes, placed
+in x as a single node, normal or mirrored about a vertical axis.
 """
 
 import argparse
@@ -133,11 +135,27 @@ class Shape:
 
 
 @dataclass
+class Block:
+    """A compacted nested cell, in its own coordinates, for placing as instances."""
+    cell: object
+    work: object        # its _Compactor after the run
+    shapes: list        # (Shape, low, high): spans in nm per axis
+    ports: dict         # signal connector: (x, y) in nm
+    colors: dict        # signal connector: colours of the twigs that end on it
+    marks: dict         # device, contact or point: (x, y) in nm
+
+
+# instance orientations: the sign of x; M 0 1 mirrors about a vertical axis
+INSTANCE_TURNS = {None: 1, ("N", 1, 0): 1, ("M", 0, 1): -1}
+
+
+@dataclass
 class Compacted:
     cell: object        # the stick cell with the compacted places as its suggestions
     drawing: object
     places: dict        # component: (x, y) in nm
     width: int          # nm
+    marks: dict = None  # device, contact, point and instance, with INSTANCE.NAME parts: (x, y) in nm
 
 
 class _Sets:
@@ -160,7 +178,7 @@ class _Sets:
 
 
 class _Compactor:
-    def __init__(self, cell):
+    def __init__(self, cell, nested=False):
         if cell.kind != "CELL":
             raise CompactError(f"{cell.name} is a {cell.kind}; its generator draws it")
         self.cell = cell
@@ -170,6 +188,9 @@ class _Compactor:
             raise CompactError(f"cell {cell.name}: one unit of scale {cell.scale[0]} {cell.scale[1]} is {float(unit):g} nm, "
                                f"and the template's places need a unit that divides the {t.GRID} nm grid")
         self.unit = int(unit)
+        self.nested = nested    # a nested cell's signal connectors are points, not pin bars
+        self.blocks = {}        # instance: (Block, sign of x)
+        self.port_colors = {}   # signal connector of a nested cell: colours that end on it
         self.kinds = {}         # component: device, contact, pin, rail, body, point
         self.groups = {}
         self.anchors = {}       # component: axis: (node, offset)
@@ -188,6 +209,7 @@ class _Compactor:
 
         self._components()
         self._twigs()
+        self._join_blocks()
         if self.nets.find(("net", "VGND")) == self.nets.find(("net", "VPWR")):
             raise CompactError(f"cell {self.cell.name}: its twigs join VGND and VPWR")
         self._constraints()
@@ -206,9 +228,8 @@ class _Compactor:
                 self.groups[name] = group
                 x, y = (self.nm(value) for value in component.point)
                 if group.cell is not None:
-                    raise CompactError(f"cell {self.cell.name}: {name} is an instance of cell {group.type}, and "
-                                       "instances of cells are not compacted yet")
-                if group.type == "CONNECTOR":
+                    self._instance(name, group, component, x, y)
+                elif group.type == "CONNECTOR":
                     self._connector(name, group.params[0], x, y)
                 elif group.type == "POINT":
                     self._free(name, "point", x, y)
@@ -229,6 +250,25 @@ class _Compactor:
             raise CompactError(f"cell {self.cell.name} lacks the supply connector(s) {', '.join(missing)}; "
                                "every row cell has VPWR, VGND, VPB and VNB")
 
+    def _instance(self, name, group, component, x, y):
+        orientation = component.orientation
+        key = None if orientation is None else (orientation.mirror, orientation.x, orientation.y)
+        if key not in INSTANCE_TURNS:
+            raise CompactError(f"cell {self.cell.name}: instance {name} of {group.type} has the orientation "
+                               f"{orientation.mirror} {orientation.x} {orientation.y}; an instance stands on the rows "
+                               "of the template, so it is placed only as N 1 0 or mirrored as M 0 1")
+        if y != 0:
+            raise CompactError(f"cell {self.cell.name}: instance {name} of {group.type} stands at y = {y} nm; an "
+                               "instance shares the rows and rails of the template, so its Y is 0")
+        cache = getattr(self, "_block_cache", {})
+        self._block_cache = cache
+        if id(group.cell) not in cache:
+            cache[id(group.cell)] = _block(group.cell)
+        self.kinds[name] = "instance"
+        self.blocks[name] = (cache[id(group.cell)], INSTANCE_TURNS[key])
+        self.anchors[name] = {"X": (name, 0), "Y": (ORIGIN, 0)}
+        self.values["X"][name] = x
+
     def _free(self, name, kind, x, y):
         self.kinds[name] = kind
         self.anchors[name] = {"X": (name, 0), "Y": (name, 0)}
@@ -237,7 +277,7 @@ class _Compactor:
 
     def _connector(self, name, kind, x, y):
         if kind in DIRECTIONS:
-            self._free(name, "pin", x, y)
+            self._free(name, "port" if self.nested else "pin", x, y)
             return
         for kinds, role in ((RAILS, "rail"), (BODIES, "body")):
             if name in kinds:
@@ -262,6 +302,18 @@ class _Compactor:
 
         name, connector = entry.component, entry.connector
         kind = self.kinds[name]
+        if kind == "instance":
+            block, sign = self.blocks[name]
+            if twig.color not in block.colors.get(connector, ()):
+                found = " and ".join(sorted(block.colors.get(connector, ()))) or "no twig"
+                raise CompactError(f"cell {self.cell.name}: the {twig.color} twig at {twig.place} ends on "
+                                   f"{name}.{connector}, where {found} of cell {block.cell.name} ends; join it "
+                                   "there in that colour")
+            cx, cy = block.ports[connector]
+            return (Vertex({"X": (name, sign * cx), "Y": (ORIGIN, cy)}, f"{name}.{connector}"),
+                    ("port", name, connector))
+        if kind == "port":
+            self.port_colors.setdefault(name, set()).add(twig.color)
         joins = {"pin": ("li1",), "rail": ("li1", "met1")}.get(kind)
         if joins is not None and twig.color not in joins:
             raise CompactError(f"cell {self.cell.name}: the {twig.color} twig at {twig.place} ends on {name}, which "
@@ -278,7 +330,7 @@ class _Compactor:
             y_node, y_offset = self.anchors[name]["Y"]
             return (Vertex({"X": (x_node, x_offset + dx), "Y": (y_node, y_offset + dy)}, f"{name}.{connector}"),
                     ("terminal", name, connector))
-        return Vertex(self.anchors[name], name), (("net", name) if kind == "pin" else name)
+        return Vertex(self.anchors[name], name), (("net", name) if kind in ("pin", "port") else name)
 
     def component(self, name):
         return self.cell.components()[name]
@@ -375,6 +427,8 @@ class _Compactor:
                 self._rigid("locali", box, name, self.anchors[name], self.nets.find(("net", name)), f"pin {name}")
         for segment in self.segments:
             self._segment(*segment)
+        for name, (block, sign) in self.blocks.items():
+            self._place_block(name, block, sign)
 
         for y, name in ((0, "VGND"), (t.HEIGHT, "VPWR")):
             net = self.nets.find(("net", name))
@@ -383,6 +437,27 @@ class _Compactor:
                 self.shapes.append(Shape(layer, {"X": (ORIGIN, 0), "Y": (ORIGIN, y - half)},
                                          {"X": (ORIGIN, 0), "Y": (ORIGIN, y + half)}, name, net,
                                          what=f"{name} {layer} rail", rail=True))
+
+    def _join_blocks(self):
+        """An instance's nets join the outer ones through its signal connectors and rails."""
+        for name, (block, sign) in self.blocks.items():
+            inner = block.work
+            for connector, kind in inner.kinds.items():
+                if kind == "port":
+                    self.nets.join(("inner", name, inner.nets.find(("net", connector))), ("port", name, connector))
+                elif kind == "rail":
+                    self.nets.join(("inner", name, inner.nets.find(("net", connector))), ("net", connector))
+
+    def _place_block(self, name, block, sign):
+        """The block's shapes hang off the instance's x, and its diffusion stays its own."""
+        for shape, low, high in block.shapes:
+            if sign < 0:
+                low, high = {"X": -high["X"], "Y": low["Y"]}, {"X": -low["X"], "Y": high["Y"]}
+            net = None if shape.net is None else self.nets.find(("inner", name, shape.net))
+            group = None if shape.group is None else ("inner", name, shape.group)
+            self.shapes.append(Shape(shape.layer, {"X": (name, low["X"]), "Y": (ORIGIN, low["Y"])},
+                                     {"X": (name, high["X"]), "Y": (ORIGIN, high["Y"])}, name, net, group,
+                                     what=f"{name} {shape.what}"))
 
     def _rigid(self, layer, box, owner, anchor, net, what, group=None):
         low = {axis: (anchor[axis][0], anchor[axis][1] + box[SIDE[axis][0]]) for axis in AXES}
@@ -729,6 +804,20 @@ class _Compactor:
 
     # results
 
+    def marks(self, width):
+        """Places of the devices, contacts, points and instances, with the parts of each instance
+        as INSTANCE.NAME."""
+        found = {}
+        for name, kind in self.kinds.items():
+            if kind in ("device", "contact", "point", "instance", "port"):
+                found[name] = self.place(name, width)
+            if kind == "instance":
+                block, sign = self.blocks[name]
+                x = self.at(self.anchors[name]["X"], "X")
+                for part, (px, py) in block.marks.items():
+                    found[f"{name}.{part}"] = (x + sign * px, py)
+        return found
+
     def place(self, name, width):
         anchor = self.anchors[name]
         x = width // 2 if anchor["X"][1] is None and anchor["X"][0] == ORIGIN else self.at(anchor["X"], "X")
@@ -739,6 +828,35 @@ class _Compactor:
         if number.denominator != 1:
             raise CompactError(f"cell {self.cell.name}: {value} nm is no whole number of its units")
         return int(number)
+
+
+def _block(cell):
+    """Compact a nested cell on its own and keep its shapes and connector places."""
+    work = _Compactor(cell, nested=True)
+    width = work.run()
+    shapes = []
+    for shape in work.shapes:
+        if shape.rail:
+            continue
+        low = {axis: work.at(shape.low[axis], axis) for axis in AXES}
+        high = {axis: work.at(shape.high[axis], axis) for axis in AXES}
+        shapes.append((shape, low, high))
+    ports = {name: work.place(name, width) for name, kind in work.kinds.items() if kind == "port"}
+    unjoined = [name for name in ports if name not in work.port_colors]
+    if unjoined:
+        raise CompactError(f"cell {cell.name}: no twig ends on its connector(s) {', '.join(unjoined)}")
+    marks = work.marks(width)
+    _write_back(work, cell, width)
+    return Block(cell, work, shapes, ports, {name: frozenset(colors) for name, colors in work.port_colors.items()},
+                 marks)
+
+
+def _write_back(work, cell, width):
+    """The compacted places become the suggested ones."""
+    for name, component in cell.components().items():
+        component.point = tuple(work.units(value) for value in work.place(name, width))
+    for node, point in work.points.items():
+        point.x, point.y = work.units(work.values["X"][node]), work.units(work.values["Y"][node])
 
 
 def compact(cell):
@@ -762,15 +880,12 @@ def compact(cell):
             box = (x - PIN_HALF_WIDTH, y - PIN_HALF_HEIGHT, x + PIN_HALF_WIDTH, y + PIN_HALF_HEIGHT)
             direction = DIRECTIONS[work.groups[name].params[0]]
             drawing.port(name, "locali", box, direction=direction, sticky=True)
-        elif kind in ("device", "contact", "point"):
-            drawing.mark(name, *places[name])
+    marks = work.marks(width)
+    for name, place in marks.items():
+        drawing.mark(name, *place)
 
-    # write-back: the compacted places become the suggested ones
-    for name, component in cell.components().items():
-        component.point = tuple(work.units(value) for value in places[name])
-    for node, point in work.points.items():
-        point.x, point.y = work.units(work.values["X"][node]), work.units(work.values["Y"][node])
-    return Compacted(cell, drawing, places, width)
+    _write_back(work, cell, width)
+    return Compacted(cell, drawing, places, width, marks)
 
 
 def compact_file(path, name=None):

@@ -3,7 +3,9 @@
 The reader merges each Magic type's rectangles into connected regions and keeps the labels and
 the FIXED_BBOX property, all in nm. A label only says which object is which: a transistor's place
 is the centre of its gates, a contact's the centre of its cut, a connector's the centre of its port
-label, and only a POINT takes the place of its own mark.
+label, and only a POINT takes the place of its own mark. An instance of a nested cell takes the
+place of its mark, and the parts of the instance are marked INSTANCE.NAME; each instance is held
+to the nested cell's own constraints, read back in the nested cell's coordinates.
 """
 
 import re
@@ -27,6 +29,9 @@ CUTS = {"PC": ("polycont", "licon.1"), "NDC": ("mvndiffc", "licon.1"), "PDC": ("
 
 # the quarter turns that keep gates running along y
 DRAWN = {("N", 1, 0), ("N", -1, 0), ("M", 0, 1), ("M", 0, -1)}
+
+# instances: the sign of x, normal or mirrored about a vertical axis
+INSTANCE_SIGNS = {None: 1, ("N", 1, 0): 1, ("M", 0, 1): -1}
 
 SECTION = re.compile(r"<< (\S+) >>")
 INTEGER = r"(-?[0-9]+)"
@@ -261,27 +266,62 @@ def read(path):
 
 # places
 
-def places(cell, layout):
-    """The place of every component of the stick cell, from the layout, in the cell's units."""
-    claimed, found = {}, {}
+def places(cell, layout, prefix="", move=None, claimed=None):
+    """The place of every component of the stick cell, from the layout, in the cell's units. An
+    instance's parts are read with the prefix of their marks and moved back into the nested cell's
+    own coordinates; its rails and wells take the outer cell's port labels."""
+    claimed = {} if claimed is None else claimed
+    found = {}
     for group in cell.groups:
-        if group.cell is not None:
-            names = ", ".join(component.name for component in group.components)
-            raise MagError(f"{layout.source}: {names}: instances of cell {group.type} are not read yet")
         for component in group.components:
-            name = component.name
+            name = prefix + component.name
             if group.type == "CONNECTOR":
-                at = _label(layout, name, port=True).centre
+                signal = group.params and group.params[0] not in ("power", "ground")
+                if prefix and signal:
+                    at = _label(layout, name, port=False).centre
+                else:
+                    at = _label(layout, component.name, port=True).centre
             else:
                 mark = _label(layout, name, port=False).centre
-                if group.type == "POINT":
+                if group.type == "POINT" or group.cell is not None:
                     at = mark
                 elif group.type in CUTS:
                     at = _cut(layout, group.type, name, mark)
                 else:
-                    at = _transistor(layout, group.type, component, mark, claimed)
-            found[name] = tuple(_units(cell, layout, name, value) for value in at)
+                    at = _transistor(layout, group.type, component, mark, claimed, name)
+            if move is not None:
+                at = move(at)
+            found[component.name] = tuple(_units(cell, layout, name, value) for value in at)
     return found
+
+
+def _instances(cell, layout, found, prefix, move, claimed):
+    """(path of the instance, nested cell, places in its own units) of every instance, inner ones too."""
+    result = []
+    for group in cell.groups:
+        if group.cell is None:
+            continue
+        for component in group.components:
+            orientation = component.orientation
+            key = None if orientation is None else (orientation.mirror, orientation.x, orientation.y)
+            if key not in INSTANCE_SIGNS:
+                raise MagError(f"{layout.source}: instance {prefix}{component.name} has the orientation "
+                               f"{orientation.mirror} {orientation.x} {orientation.y}; instances are read only in "
+                               "N 1 0 and M 0 1")
+            sign = INSTANCE_SIGNS[key]
+            origin = _label(layout, prefix + component.name, port=False).centre
+            if move is not None:
+                origin = move(origin)
+
+            def inner(at, origin=origin, sign=sign, outer=move):
+                x, y = at if outer is None else outer(at)
+                return sign * (x - origin[0]), y - origin[1]
+
+            path = prefix + component.name + "."
+            own = places(group.cell, layout, path, inner, claimed)
+            result.append((path[:-1], group.cell, own))
+            result += _instances(group.cell, layout, own, path, inner, claimed)
+    return result
 
 
 def _label(layout, name, port):
@@ -323,8 +363,7 @@ def _cut(layout, kind, name, mark):
     return region.centre
 
 
-def _transistor(layout, kind, component, mark, claimed):
-    name = component.name
+def _transistor(layout, kind, component, mark, claimed, name):
     try:
         drawn = device(kind)
     except TechnologyError as error:
@@ -397,4 +436,18 @@ def check(cell, path):
     layout = read(path)
     if layout.name != cell.name:
         raise MagError(f"{layout.source} holds cell {layout.name}, not {cell.name}")
-    return violations(cell, places(cell, layout), edges(cell, layout))
+    claimed = {}
+    found = places(cell, layout, claimed=claimed)
+    broken = violations(cell, found, edges(cell, layout))
+    for path, inner, own in _instances(cell, layout, found, "", None, claimed):
+        broken += [InstanceViolation(path, violation) for violation in violations(inner, own)]
+    return broken
+
+
+@dataclass
+class InstanceViolation:
+    instance: str
+    violation: object
+
+    def __str__(self):
+        return f"instance {self.instance}: {self.violation}"
