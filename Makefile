@@ -41,7 +41,8 @@ views: char
 	cp $(BUILD)/verilog/*.v verilog/
 	cp $(BUILD)/datasheets/*.md doc/datasheets/
 
-pytest: setup
+# after the build: the bench and study tests run on the extracted netlists and the built Liberty
+pytest: char
 	@$(call timed,$(PY) -m pytest -q)
 
 signoff: char

@@ -101,6 +101,12 @@ pair that overlaps in both axes is left to the x pass.
      - half its spacing (diffusion 0.185 um, as in the template); a poly contact's cut 0.235 um,
        so that the NPC that Magic grows around it by 0.10 um keeps npc.2 from a neighbour's, since
        Magic merges NPC only inside one cell
+   * - MV n-diffusion to LEFT and RIGHT
+     - at most 0.53 um or at least 0.885 um after the width is rounded. Magic regrows HVNTM
+       0.185 um around the diffusion and closes gaps of up to 0.69 um (grow and shrink by
+       0.345 um), so two facing insets that sum to 1.065 um leave a 0.695 um gap under hvntm.2
+       (0.7 um) that only the abutment check sees. An inset between the two bounds is moved out
+       to 0.885 um and x is solved again.
    * - each layer in y
      - its band: diffusion in its device row; li1 and met1 clear of the rails of other nets; poly
        poly.5 clear of the taps that a tap cell of the mirrored row puts on the shared rail line

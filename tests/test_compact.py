@@ -6,7 +6,8 @@ import pytest
 
 from nesttwig.layout import build, magread
 from nesttwig.tech import template as t
-from nesttwig.layout.compact import CompactError, _Compactor, compact, compact_file, main
+from nesttwig.layout.compact import (NDIFF_INSET_FAR, NDIFF_INSET_NEAR, CompactError, _Compactor, compact, compact_file,
+                                      main)
 from nesttwig.sticks import CircularConstraint, SticksError, read, reach, solve, violations, write
 from nesttwig.sticks.model import Point
 from nesttwig.sticks.parse import entries
@@ -22,7 +23,7 @@ INVERTER_GATE = CASES / "sky130_inverter_gate.sticks"
 THREE_FINGERS = CASES / "sky130_three_fingers.sticks"
 
 # the benchmark's widths
-WIDTHS = {"sky130_two_inverters": 2400, "sky130_inverter_gate": 2880, "sky130_three_fingers": 3840,
+WIDTHS = {"sky130_two_inverters": 2400, "sky130_inverter_gate": 3360, "sky130_three_fingers": 4800,
           "ne_inv_1": 3 * t.SITE}
 
 FEASIBLE = {
@@ -564,3 +565,44 @@ def test_instance_without_its_mark_fails(nested_mag, tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(magread.MagError, match="second has no name label"):
         magread.check(stick_cell("sky130_nested_buffer"), path)
+
+
+# n-diffusion insets from the cell edges, against Magic's regrown HVNTM in a row
+
+@pytest.mark.parametrize("name", FEASIBLE)
+def test_ndiff_insets_stay_out_of_the_hvntm_window(name):
+    work = _Compactor(stick_cell(name))
+    width = work.run()
+    insets = work.insets(width)
+    if insets is None:
+        return
+    for inset in insets:
+        assert inset <= NDIFF_INSET_NEAR or inset >= NDIFF_INSET_FAR, (name, insets)
+
+
+def test_hvntm_window_bounds():
+    # two facing insets that sum to 1.065 um leave a 0.695 um gap that Magic does not close
+    assert (NDIFF_INSET_NEAR, NDIFF_INSET_FAR) == (530, 885)
+    assert 2 * NDIFF_INSET_NEAR < 1065 < NDIFF_INSET_FAR + t.DIFF_EDGE
+
+
+@pytest.mark.parametrize("units, left", [(164, 530), (165, 885)])
+def test_inset_at_and_past_the_near_bound(units, left):
+    # VNB stands at x = 0.24 um, and the diffusion reaches 0.535 um left of the gate's centre
+    cell = edited(INVERTER, ("VNB.X = VPB.X < mn.X", f"VNB.X + {units} < mn.X; VNB.X = VPB.X < mn.X"))
+    work = _Compactor(cell)
+    assert work.insets(work.run())[0] == left
+
+
+def test_inset_held_in_the_window_is_refused():
+    cell = edited(INVERTER, ("VNB.X = VPB.X < mn.X", "VNB.X + 166 = mn.X; VNB.X = VPB.X < mn.X"))
+    with pytest.raises(CompactError, match="mn diffusion keeps 885 nm from LEFT, since an inset of 535 nm"):
+        compact(cell)
+
+
+def test_pair_that_failed_abutment_is_kept_apart():
+    # sky130_pc_edge (left inset 0.515 um) beside sky130_three_fingers mirrored (0.55 um) failed
+    # signoff's abutment on hvntm.2 before the window was kept
+    work = _Compactor(stick_cell("sky130_three_fingers"))
+    left, right = work.insets(work.run())
+    assert left == NDIFF_INSET_FAR

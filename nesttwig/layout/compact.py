@@ -91,6 +91,16 @@ EDGE_MARGINS = {
     "pc": rule("npc.2") // 2 + rule("npc enclosure of poly contact"),
 }
 
+# x: insets of MV n-diffusion from the cell edge. Magic regrows HVNTM around the diffusion and
+# closes gaps of up to twice its closing in a row, so two facing insets whose sum leaves a gap
+# between that and hvntm.2 fail in abutment; every inset stays at or under half the closed sum, or
+# far enough out that no inset of the least size can make up the sum.
+HVNTM_GROW = rule("hvntm enclosure of MV n-diffusion")
+HVNTM_CLOSED = 2 * HVNTM_GROW + 2 * rule("hvntm closing of gaps")         # 1060: closed
+HVNTM_OPEN = 2 * HVNTM_GROW + rule("hvntm.2")                               # 1070: clear of hvntm.2
+NDIFF_INSET_NEAR = HVNTM_CLOSED // 2                                        # 530
+NDIFF_INSET_FAR = HVNTM_OPEN - t.DIFF_EDGE                                  # 885
+
 # y: the band that each layer must stay in; poly and poly contacts keep clear of the taps that a
 # tap cell of the mirrored row puts on the shared rail line
 REGIONS = {
@@ -797,10 +807,49 @@ class _Compactor:
     def run(self):
         self.pass_("Y")
         self.pass_("X")
-        width = math.ceil(self.values["X"]["RIGHT"] / t.SITE) * t.SITE
+        width = self.width()
+        # an inset that moves out can bring the other side's into the window, so look twice
+        for _ in range(2):
+            if not self.hvntm_insets(width):
+                break
+            self.pass_("X")
+            width = self.width()
         if width == 0:
             raise CompactError(f"cell {self.cell.name} has nothing to place")
         return width
+
+    def width(self):
+        return math.ceil(self.values["X"]["RIGHT"] / t.SITE) * t.SITE
+
+    def insets(self, width):
+        """(left, right) insets of the MV n-diffusion from the cell edges, None without any."""
+        spans = [self.span(shape, "X") for shape in self.shapes if shape.layer == "mvndiff"]
+        if not spans:
+            return None
+        return min(low for low, _ in spans), width - max(high for _, high in spans)
+
+    def hvntm_insets(self, width):
+        """Moves each n-diffusion inset that lies between NDIFF_INSET_NEAR and NDIFF_INSET_FAR out
+        to the far one; True if it added edges."""
+        insets = self.insets(width)
+        if insets is None:
+            return False
+        left, right = insets
+        moved = False
+        for shape in self.shapes:
+            if shape.layer != "mvndiff":
+                continue
+            if NDIFF_INSET_NEAR < left < NDIFF_INSET_FAR:
+                self.edge("X", ("LEFT", 0), shape.low["X"], NDIFF_INSET_FAR,
+                          f"{shape.what} keeps {NDIFF_INSET_FAR} nm from LEFT, since an inset of {left} nm could "
+                          f"leave an HVNTM gap under hvntm.2 beside a neighbour")
+                moved = True
+            if NDIFF_INSET_NEAR < right < NDIFF_INSET_FAR:
+                self.edge("X", shape.high["X"], ("RIGHT", 0), NDIFF_INSET_FAR,
+                          f"{shape.what} keeps {NDIFF_INSET_FAR} nm from RIGHT, since an inset of {right} nm could "
+                          f"leave an HVNTM gap under hvntm.2 beside a neighbour")
+                moved = True
+        return moved
 
     # results
 

@@ -92,6 +92,7 @@ TABLE = [
     # layers that Magic derives when it writes GDS
     Rule("hvntm enclosure of MV n-diffusion", 185, "cif", "layer HVNTM", "grow"),
     Rule("hvntm clearance of MV p-tap", 185, "cif", "templayer hvntm_block *mvpsd", "grow"),
+    Rule("hvntm closing of gaps", 345, "cif", "layer HVNTM", "shrink"),
     Rule("nsdm enclosure of n-diffusion", 125, "cif", "templayer baseNSDM", "bloat-or", 3),
     Rule("hvi enclosure of MV diffusion", 185, "cif", "or alldiffmv,mvvar", "grow"),
     Rule("hvi least width around a small p-tap", 840, "cif", "templayer small_ptap_mv thkox_area", "grow-min"),

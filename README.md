@@ -20,7 +20,7 @@ lib/ne_ss_100C_3v00.lib come from our own ngspice runs on the extracted cells
 ## Commands
 
     make          # set up the Python environment, build, extract and characterise every cell into build/
-    make test     # pytest, the same build, then signoff run signoff/ne.toml
+    make test     # the same build, pytest, then signoff run signoff/ne.toml
 
 `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and
 doc/datasheets/ for committing. `make char WORKERS=8` runs more ngspice sessions at once (the
