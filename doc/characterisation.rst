@@ -122,17 +122,35 @@ Sessions and time step
 ----------------------
 
 Each cell and corner gets one ngspice session in pipe mode, in its own folder under
-build/char/NAME/CORNER. The session parses the models once (about 4.5 s) and then takes each
-run as ``alter`` lines, a ``tran`` and a ``wrdata``; the measurements are made in Python on the
+build/char/NAME/CORNER. The session parses the models once and then takes each run as
+``alter`` lines, a ``tran`` and a ``wrdata``; the measurements are made in Python on the
 written waveforms. A pool of workers, two by default (``make char WORKERS=8``), shares the
 sessions. Every session runs ngspice on one thread.
+
+The deck does not load the models with ``.lib FILE tt``, because ngspice then reads every section
+of the kit's combined library and not only the one named. ``model_lines`` in nesttwig.char.spice
+copies the corner's own section into the deck when the deck is written: its ``.param`` lines as
+they stand, each ``.include`` with the library's folder put in front of its path, and any nested
+``.lib FILE SECTION`` expanded the same way. For tt the deck then holds five ``.param`` lines and
+13 includes, each an absolute path under libs.tech/combined. A missing library, a missing
+section, a section without ``.endl``, an include line that can't be read and a nested section
+that reaches itself all stop the run with the file and section named.
+
+The benchmark run in Characterisation time (``python -m nesttwig.char.benchmark --load ne_inv_1``
+on 86c66e2, with the section's lines in the working tree) started a session on ne_inv_1 and ran one operating point in 6.5 s
+with the ``.lib`` line and in 0.20 s with the section's lines at tt_025C_3v30. Both ways gave
+equal currents, and equal figures at the reference point on the extracted netlist. Over both corners the sessions of
+ne_inv_1 took 17.0 s with one worker, against 26.7 s in the earlier run on 33935eb.
+tests/test_char_models.py holds the two ways' figures at the reference point equal within a
+relative 1e-9, on the devices of ne_inv_1's CDL so that it needs no build.
 
 The time step is capped at 5 ps. The plan's 20 ps cap gave a 20-80 % time 1.6 % short on an RC
 of 75 ps, and up to 1.5 % (2.2 ps) across the ne_inv_1 tables at their light loads, against
 runs capped at 1 ps. At 5 ps the tables lie within 0.9 % (0.4 ps) of the 1 ps runs, and a
-session of ne_inv_1 takes 10 s instead of 6 s. tests/test_char_sim.py compares the cap with a
-1 ps run at the reference point. doc/char_benchmark.rst holds the time of each cell at 1, 2 and
-8 workers.
+session of ne_inv_1 took 10 s instead of 6 s, both with the ``.lib`` line of that time.
+tests/test_char_sim.py compares the cap with a 1 ps run at the reference point. Characterisation
+time gives the time of each cell at one and two workers, and the earlier run with the ``.lib``
+line at 1, 2 and 8 workers.
 
 Checks of our own
 -----------------

@@ -231,6 +231,35 @@ def test_datasheet_figures_are_liberty_at_the_reference_point():
     assert float(cells[4]) == pytest.approx(datasheet.mismatch(rise, fall), abs=0.06)
 
 
+def test_footprint_goal_is_read_from_the_locked_limits():
+    assert datasheet.footprint_goal("ne_mux2_1", ROOT / "signoff/ne.limits.toml") == ("mux2_1_area", 10, True)
+    assert datasheet.footprint_goal("ne_inv_1", ROOT / "signoff/ne.limits.toml") == ("inv_1_area", 3, True)
+    assert datasheet.footprint_goal("ne_conb_1", ROOT / "signoff/ne.limits.toml") is None
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[spec]]\nname = "a"\nfigure = "ne_x_1.area_um2"\n', "max"),
+    ('[[spec]]\nname = "a"\nfigure = "ne_x_1.area_um2"\nmax = "wide"\n', "could not convert|wide"),
+    ("[[spec]\n", "ne_x_1"),
+])
+def test_garbled_footprint_row_fails(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.footprint_goal("ne_x_1", path)
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.footprint_goal("ne_x_1", tmp_path / "none.toml")
+
+
+def test_datasheet_gives_the_width_in_sites_beside_the_footprint_goal():
+    text = (ROOT / "doc/datasheets/ne_inv_1.md").read_text()
+    assert "The cell is 3 sites wide, 5.861 um2" in text
+    assert "footprint row inv_1_area aims for 3 sites as a stretch goal" in text
+
+
 # the grid between its points
 
 def between(share, other=0.5):

@@ -69,7 +69,8 @@ def write_views(names, build, logics, corners, results):
     for name in names:
         specify.write(f"cells/{name}/{name}.v", libraries[typical.name], committed_lib, name,
                       Path(build) / "verilog" / f"{name}.v", GENERATOR, ROOT)
-        datasheet.write(Path(build) / "datasheets" / f"{name}.md", logics[name], corners, libraries, areas[name], GENERATOR)
+        datasheet.write(Path(build) / "datasheets" / f"{name}.md", logics[name], corners, libraries, areas[name], GENERATOR,
+                        ROOT / LIMITS)
 
 
 def main(argv=None):

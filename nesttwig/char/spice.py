@@ -8,6 +8,7 @@ that closes the batch. Any error line in a batch fails it.
 import math
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import tomllib
@@ -60,9 +61,70 @@ def models_path():
     return kit_path("libs.tech/combined/sky130.lib.spice")
 
 
-def model_lines(process):
-    """The deck lines that load the kit's models for a process corner."""
-    return [f'.lib "{models_path()}" {process}']
+def model_lines(process, library=None):
+    """The deck lines that load the kit's models for a process corner.
+
+    These are the corner section's own lines rather than a `.lib` line, because ngspice reads every
+    section of a library that `.lib` names, and that took most of a session's parsing time."""
+    return library_section(Path(library) if library else models_path(), process, ())
+
+
+def library_section(path, section, open_sections):
+    """The lines between `.lib SECTION` and `.endl` with each include made absolute and each nested
+    `.lib FILE SECTION` expanded in its place."""
+    path = path.resolve()
+    where = f"section {section} of {path}"
+    key = (path, section.lower())
+    if key in open_sections:
+        raise SpiceError(f"{where} includes itself through nested .lib lines")
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise SpiceError(f"cannot read {where}: {error.strerror}") from None
+
+    # the section's own lines
+    body = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.lower().split()
+        if body is None:
+            if words[:1] == [".lib"] and words[1:] == [section.lower()]:
+                body = []
+        elif words[:1] == [".endl"]:
+            if words[1:] not in ([], [section.lower()]):
+                raise SpiceError(f"{where} has no .endl before line {number}, which closes {words[1]}")
+            break
+        else:
+            body.append((number, line))
+    else:
+        if body is None:
+            raise SpiceError(f"{path} has no section {section}")
+        raise SpiceError(f"{where} has no .endl")
+
+    lines = []
+    for number, line in body:
+        keyword = line.split()[0].lower() if line.split() else ""
+        if keyword in (".include", ".inc"):
+            target = path.parent / dot_words(line, 1, where, number)[0]
+            if not target.is_file():
+                raise SpiceError(f"{where}: line {number} includes {target}, which is no file")
+            lines.append(f'.include "{target.resolve()}"')
+        elif keyword == ".lib":
+            target, nested = dot_words(line, 2, where, number)
+            lines += library_section(path.parent / target, nested, open_sections + (key,))
+        elif keyword and not keyword.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def dot_words(line, count, where, number):
+    """The words after a dot command, quoted or bare; there must be count of them."""
+    try:
+        words = shlex.split(line)[1:]
+    except ValueError:
+        words = []
+    if len(words) != count or not all(words):
+        raise SpiceError(f"{where}: line {number} is unreadable: {line.strip()}")
+    return words
 
 
 def subckt_ports(netlist, cell):
@@ -98,6 +160,7 @@ class Bench:
     corner: Corner
     inputs: list
     outputs: list
+    models: list = None             # deck lines in place of model_lines, to compare ways of loading
 
     def __post_init__(self):
         self.ports = subckt_ports(self.netlist, self.cell)
@@ -112,7 +175,7 @@ class Bench:
     def deck(self):
         vdd = self.corner.vdd
         lines = [f"* {self.cell} at {self.corner.name}, nest-twig characterisation",
-                 *model_lines(self.corner.process),
+                 *(self.models or model_lines(self.corner.process)),
                  f".temp {self.corner.temp:g}", f".param vdd={vdd:g}", f'.include "{Path(self.netlist).resolve()}"']
         lines += [f"v{node(port)} {node(port)} 0 {volts:g}" for port, volts in self.supplies.items()]
         lines += [f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in self.inputs]
