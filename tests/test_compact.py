@@ -41,10 +41,13 @@ PROBED = ["sky130_diff_strip_gap", "sky130_diff_strip_near", "sky130_met1_bridge
           "sky130_mux2_tg", "sky130_pc_edge", "sky130_four_fingers", "sky130_turn_inv", "sky130_turn_nor2",
           "sky130_contact_between", "sky130_nand3_pcs", "sky130_pin_far", "sky130_wide_twigs", "sky130_poly_top",
           "sky130_tied_pcs", "sky130_corner_drift", "sky130_mux2", "sky130_tinv", "sky130_buf4_f2", "sky130_buf4_f3",
-          "sky130_buf4_shared", "sky130_buf4_f4", "sky130_buf4_x4"]
+          "sky130_buf4_shared", "sky130_buf4_f4", "sky130_buf4_x4", "sky130_mux2_w170_path"]
 FEASIBLE |= {name: (CASES / f"{name}.sticks", ()) for name in PROBED}
 NESTED_BUFFER = CASES / "sky130_nested_buffer.sticks"
 FEASIBLE["sky130_nested_buffer"] = (NESTED_BUFFER, ())
+MULTIPLEXER = ROOT / "cells" / "ne_mux2_1" / "ne_mux2_1.sticks"
+FEASIBLE["ne_mux2_1"] = (MULTIPLEXER, ())
+WIDTHS["ne_mux2_1"] = 16 * t.SITE
 
 SUPPLIES = "CONNECTOR (power): VPWR 0,814, VPB 0,814; CONNECTOR (ground): VGND 0,0, VNB 0,0;"
 
@@ -480,8 +483,10 @@ def test_widest_fingers_whose_source_strap_keeps_off_the_rail(old, new, refused)
 
 # instances of a nested cell
 
-def test_instances_are_one_block_and_its_mirror_image():
-    work = _Compactor(stick_cell("sky130_nested_buffer"))
+@pytest.mark.parametrize("name, first, second", [("sky130_nested_buffer", "first", "second"),
+                                                  ("ne_mux2_1", "p0", "p1")])
+def test_instances_are_one_block_and_its_mirror_image(name, first, second):
+    work = _Compactor(stick_cell(name))
     work.run()
 
     def drawn(owner, sign):
@@ -493,9 +498,9 @@ def test_instances_are_one_block_and_its_mirror_image():
                 found.add((shape.layer, min(x1, x2), *work.span(shape, "Y"), max(x1, x2)))
         return found
 
-    first, second = drawn("first", 1), drawn("second", -1)
-    assert first and first == second
-    assert work.at(("first", 0), "X") < work.at(("second", 0), "X")
+    found = drawn(first, 1)
+    assert found and found == drawn(second, -1)
+    assert work.at((first, 0), "X") < work.at((second, 0), "X")
 
 
 def test_nested_cell_is_written_back_with_its_compacted_places():
@@ -606,3 +611,23 @@ def test_pair_that_failed_abutment_is_kept_apart():
     work = _Compactor(stick_cell("sky130_three_fingers"))
     left, right = work.insets(work.run())
     assert left == NDIFF_INSET_FAR
+
+
+# ne_mux2_1
+
+def painted(drawing):
+    import klayout.db as db
+    regions = {}
+    for layer, box in drawing.paint:
+        regions.setdefault(layer, db.Region()).insert(db.Box(*box))
+    return {layer: region.merged() for layer, region in regions.items()}
+
+
+def test_mux2_1_nested_and_flat_drawings_agree():
+    # the flat case draws path 1 as the mirror of path 0 by hand; the nested one adds only
+    # zero-length twigs at the instances' connectors, inside shapes that both draw
+    nested = painted(compacted("ne_mux2_1").drawing)
+    flat = painted(compacted("sky130_mux2_w170_path").drawing)
+    assert set(nested) == set(flat)
+    for layer in nested:
+        assert (nested[layer] ^ flat[layer]).is_empty(), layer

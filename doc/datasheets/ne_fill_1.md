@@ -2,7 +2,7 @@
 
 # ne_fill_1
 
-Fill, with no devices. The cell is 1.954 um2 on the 4.07 um template.
+Fill, with no devices. The cell is 1 sites wide, 1.954 um2 on the 4.07 um template.
 
 Our figures come from the run of `make char` (python -m nesttwig.char) on build/extracted/ne_fill_1.spice, the netlist that `signoff extract` writes, and are read from lib/ne_tt_025C_3v30.lib and lib/ne_ss_100C_3v00.lib. The reference point is 200 ps input transition and 15 fF load.
 

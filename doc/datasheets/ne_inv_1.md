@@ -2,7 +2,7 @@
 
 # ne_inv_1
 
-Y = !A. The cell is 5.861 um2 on the 4.07 um template.
+Y = !A. The cell is 3 sites wide, 5.861 um2 on the 4.07 um template. The specification's footprint row inv_1_area aims for 3 sites as a stretch goal.
 
 Our figures come from the run of `make char` (python -m nesttwig.char) on build/extracted/ne_inv_1.spice, the netlist that `signoff extract` writes, and are read from lib/ne_tt_025C_3v30.lib and lib/ne_ss_100C_3v00.lib. The reference point is 200 ps input transition and 15 fF load.
 

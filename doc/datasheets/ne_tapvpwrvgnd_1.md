@@ -2,7 +2,7 @@
 
 # ne_tapvpwrvgnd_1
 
-Ties the n-well to VPWR and the substrate to VGND. The cell is 3.907 um2 on the 4.07 um template.
+Ties the n-well to VPWR and the substrate to VGND. The cell is 2 sites wide, 3.907 um2 on the 4.07 um template.
 
 Our figures come from the run of `make char` (python -m nesttwig.char) on build/extracted/ne_tapvpwrvgnd_1.spice, the netlist that `signoff extract` writes, and are read from lib/ne_tt_025C_3v30.lib and lib/ne_ss_100C_3v00.lib. The reference point is 200 ps input transition and 15 fF load.
 
