@@ -37,7 +37,30 @@ Xeon at 2.00 GHz, two of its cores).
      - 237 s
      - about 50 min
 
+ne_mux2_1 is the first cell whose characterisation is long. The run of
+`taskset -c 0,1 make cells extract char CELLS=ne_mux2_1 WORKERS=N` on commit 01246ca, two cores
+of an AMD EPYC, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Workers
+     - Build (s)
+     - Extract (s)
+     - Characterise at 2 corners (s)
+   * - 1
+     - 1
+     - 1
+     - 145
+   * - 2
+     - 0
+     - 1
+     - 76
+
+Each corner is one ngspice session over the arcs of A0, A1 and S to X with their side states,
+so two workers run the two corners at once.
+
 The rows that are not built yet keep the plan's estimates. pytest holds eleven ngspice sessions
 of the characteriser's tests, each of which parses the kit's models once. signoff run is short
-because it has no benches and no block to judge yet. doc/char_benchmark.rst gives the
-characterisation time of each cell at 1, 2 and 8 workers.
+because it has no benches and no block to judge yet. Characterisation time gives the
+time of each cell at 1 and 2 workers.

@@ -9,7 +9,7 @@ each by longest paths from the origin, so every node takes the least place that 
 diagram's constraints, the twigs and the rule table allow. The y pass needs only one run because
 the template fixes the rows. The width is then rounded up to whole
 sites. The build (nesttwig/layout/build.py) hands the drawing to Magic and the stream step, as for
-the MACRO cells, and ne_inv_1 is the first library cell drawn this way.
+the MACRO cells. ne_inv_1 and ne_mux2_1 are drawn this way.
 
 .. code-block:: text
 
@@ -247,17 +247,22 @@ names the rule, and draws the others so that signoff passes them.
        sky130_buf4_f4.sticks, sky130_buf4_x4.sticks
      - buffers whose output inverter has two, three or four fingers, the last of full columns with
        li1 twigs that fill the notches between its source straps and the rails
+   * - sky130_nested_buffer.sticks
+     - an inverter of a nested cell placed twice, the second mirrored
+   * - sky130_mux2_w170_path.sticks
+     - ne_mux2_1 drawn flat, with path 1 mirrored by hand, whose drawing must equal the nested one
    * - sky130_diff_across_gate.sticks, sky130_narrow_poly.sticks, sky130_mc_on_vgnd.sticks,
        sky130_poly_to_pin.sticks, sky130_short_rails.sticks, sky130_corner_li1.sticks,
        sky130_poly_top3.sticks, sky130_mux2_w170.sticks, sky130_mux2_shared_out.sticks
      - cells that the compactor refuses, each comment saying why
 
-doc/compactor_benchmark.rst gives each case's width and compaction time, with ne_inv_1 beside the
-width that its generator drew. studies/compactor_cases.sh builds the 30 cases that can be
-compacted, with their hand-written CDL in tests/cases, and runs signoff's drc, abutment, lvs, pex
-and lef on them beside the tap cell. On commit dd48945 all five passed, so the part's shapes of
+Compaction time gives each case's width and compaction time, with ne_inv_1 beside the width that
+its generator drew. studies/compactor_cases.sh builds the 32 cases that can be compacted, with
+their hand-written CDL in tests/cases, and runs signoff's drc, abutment, lvs, pex and lef on them
+beside the tap cell. On the tree of commit 01246ca all five passed, so the part's shapes of
 devices of two, three and four fingers have passed drc and lvs, in cases and not yet in a
-library cell.
+library cell. The same study failed abutment on hvntm.2 when sky130_nested_buffer first joined
+it, before the n-diffusion insets were kept out of their window (Rules above).
 tests/test_compact.py holds the compactor's tests and tests/test_magread.py the reader's.
 
 Limits

@@ -95,8 +95,9 @@ Later work that changes the design gets the same review, and its findings are ad
        slowest side state. The budget has an install line, and every CI step prints its wall
        time.
      - tests/test_char_sim.py compares the capped step with a 1 ps run at the reference point.
-       The CI step times on two cores (taskset -c 0,1) are kept in doc/budgets.rst, and the
-       characterisation time at 1, 2 and 8 workers in doc/char_benchmark.rst.
+       The CI step times on two cores (taskset -c 0,1) are kept in Budgets, and the
+       characterisation time at 1 and 2 workers, before and after each deck took the corner's
+       own model section, in Characterisation time.
    * - 8
      - One bad candidate stalled a whole generation.
      - Differential evolution proposes a width of 0.38 um. Every g5v0d10v5 model bin starts at
@@ -180,8 +181,12 @@ Later work that changes the design gets the same review, and its findings are ad
      - High
      - An inverter sits between each data pin and its transmission gate, and the output stage
        is chosen to restore the polarity. The input inverters form a width group of their own.
-     - Not built yet. ne_mux2_1 comes with step 6 and ne_mux4_1 with step 10. Listed in
-       signoff/pending as library:review:mux_data_inputs, and the rule stands in doc/cells.rst.
+     - The driver study of ne_mux2_1 (studies/mux2_1_drivers.py, run by
+       tests/test_mux2_1_drivers.py on the extracted cell): with 5 kOhm on A0 and A1 while S
+       rises, S to X moved by -0.02 % and the pins by 0.33 and 0.65 % of VDD on commit 01246ca,
+       and the same run fails a schematic with the data pins on the gates. ne_mux4_1 and
+       ne_mux2i_1 are still to come, and the rule stands in Cells, under the rules for cells not
+       built yet.
    * - 17
      - ``abc`` can't map the block.
      - No cell has a two-input AND, OR, NAND or NOR function. The four-source selector needs
@@ -264,7 +269,35 @@ Later work that changes the design gets the same review, and its findings are ad
        that reach them. The drain of an even-count device lies between its gates and only li1
        reaches it, and the checker's ``reach`` refuses a diffusion twig there.
      - tests/cases/sky130_shared_even.sticks, refused at the twig's place by
-       tests/test_tech_sky130.py.
+       tests/test_tech_sky130.py. ne_mux2_1 shares diffusion between each input inverter and its
+       gate with devices of one finger, and passes signoff's drc and lvs.
+   * - 24
+     - Pins on column crossings could not be expressed as longest paths.
+     - Gate k of ne_mux2_1 sits at 0.72 + 0.78 (k - 1) um, so only the first gate lies near a site
+       centre, and x = 0.24 um modulo 0.48 um is no difference constraint.
+     - Medium
+     - A signal pin is an li1 bar 0.91 um tall, which holds two met1 tracks with an mcon on each
+       wherever it stands, so its x is free. met1 of another net may still cross a bar, which
+       the compactor does not prevent (signoff/pending, library:compactor:pin_access).
+     - tests/test_compact.py on every case and cell: each pin bar holds two tracks.
+       tests/test_pin_access.py on the committed LEF of ne_inv_1 and ne_mux2_1: every signal pin
+       keeps two tracks that no obstruction met1 comes within met1.2 of. The router's pin access
+       comes with the block.
+   * - 25
+     - Magic's regrown HVNTM leaves a gap under hvntm.2 between two cells.
+     - sky130_pc_edge (n-diffusion 0.515 um from its left edge) beside sky130_three_fingers
+       mirrored (0.55 um from its right edge). Magic regrows HVNTM 0.185 um around each
+       diffusion and closes gaps of up to 0.69 um, so the 0.695 um gap stays and hvntm.2
+       (0.7 um) fires in signoff's abutment check. Only facing insets that sum to exactly
+       1.065 um fail, so the check's sample of 500 junctions had missed the pair until a new case
+       changed the sample.
+     - High
+     - The compactor keeps every n-diffusion inset at most 0.53 um or at least 0.885 um from the
+       cell edges, so no two insets sum to 1.065 um. Magic's closing of HVNTM joined the rule
+       table, read from the deck.
+     - tests/test_compact.py: the insets of every case and cell, an inset at 0.53 um kept and one
+       at 0.535 um moved out. studies/compactor_cases.sh passed abutment on 33 cells on commit
+       01246ca.
 
 Rows 1 to 10 come from the review of the architecture, before any part was built, and rows 11
 to 15 from building the template and its first four cells. Rows 16 and 17 come from a second
@@ -275,4 +308,6 @@ studies/schematic_cells.sh, which runs ``signoff run --only logic,liberty,arcs``
 on the schematic cells of tests/cases with the Liberty that the characteriser wrote. Rows 21 to
 23 come from a reading of the template as built and of the plan for the technology part. The
 case of row 21 was measured with nesttwig/layout/manual.py on ne_inv_1 built before the fix, which
-gave one poly contact overlapping PSDM.
+gave one poly contact overlapping PSDM. Row 24 is the pin finding of the second reading, which
+had no row here until ne_mux2_1 was built, and row 25 comes from the compactor's case study
+while the nested cells were added.
