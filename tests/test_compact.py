@@ -631,3 +631,9 @@ def test_mux2_1_nested_and_flat_drawings_agree():
     assert set(nested) == set(flat)
     for layer in nested:
         assert (nested[layer] ^ flat[layer]).is_empty(), layer
+
+
+def test_instance_read_in_another_orientation_fails(nested_mag):
+    cell = edited(NESTED_BUFFER, ("second M 0 1 600,0", "second N -1 0 600,0"))
+    with pytest.raises(magread.MagError, match="instance second has the orientation N -1 0"):
+        magread.check(cell, nested_mag)

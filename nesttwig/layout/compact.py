@@ -25,7 +25,7 @@ from nesttwig.sticks.model import Branch, Point, Reference
 from nesttwig.sticks.parse import references
 from nesttwig.tech.rules import rule
 from nesttwig.tech import template as t
-from nesttwig.tech.sky130 import COLORS, CONTACTS, SKY130, device, turn, turned_box
+from nesttwig.tech.sky130 import COLORS, CONTACTS, SKY130, device, instance_sign, turn, turned_box
 
 from . import parts
 
@@ -155,9 +155,6 @@ class Block:
     marks: dict         # device, contact or point: (x, y) in nm
 
 
-# instance orientations: the sign of x; M 0 1 mirrors about a vertical axis
-INSTANCE_TURNS = {None: 1, ("N", 1, 0): 1, ("M", 0, 1): -1}
-
 
 @dataclass
 class Compacted:
@@ -262,8 +259,8 @@ class _Compactor:
 
     def _instance(self, name, group, component, x, y):
         orientation = component.orientation
-        key = None if orientation is None else (orientation.mirror, orientation.x, orientation.y)
-        if key not in INSTANCE_TURNS:
+        sign = instance_sign(orientation)
+        if sign is None:
             raise CompactError(f"cell {self.cell.name}: instance {name} of {group.type} has the orientation "
                                f"{orientation.mirror} {orientation.x} {orientation.y}; an instance stands on the rows "
                                "of the template, so it is placed only as N 1 0 or mirrored as M 0 1")
@@ -275,7 +272,7 @@ class _Compactor:
         if id(group.cell) not in cache:
             cache[id(group.cell)] = _block(group.cell)
         self.kinds[name] = "instance"
-        self.blocks[name] = (cache[id(group.cell)], INSTANCE_TURNS[key])
+        self.blocks[name] = (cache[id(group.cell)], sign)
         self.anchors[name] = {"X": (name, 0), "Y": (ORIGIN, 0)}
         self.values["X"][name] = x
 

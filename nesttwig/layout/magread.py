@@ -17,7 +17,7 @@ from pathlib import Path
 from nesttwig.sticks.check import violations
 from nesttwig.tech import TechnologyError
 from nesttwig.tech.rules import rule
-from nesttwig.tech.sky130 import device, turn, turned_box
+from nesttwig.tech.sky130 import device, instance_sign, turn, turned_box
 
 TECH = "sky130A"
 MAGSCALE = (1, 2)
@@ -29,9 +29,6 @@ CUTS = {"PC": ("polycont", "licon.1"), "NDC": ("mvndiffc", "licon.1"), "PDC": ("
 
 # the quarter turns that keep gates running along y
 DRAWN = {("N", 1, 0), ("N", -1, 0), ("M", 0, 1), ("M", 0, -1)}
-
-# instances: the sign of x, normal or mirrored about a vertical axis
-INSTANCE_SIGNS = {None: 1, ("N", 1, 0): 1, ("M", 0, 1): -1}
 
 SECTION = re.compile(r"<< (\S+) >>")
 INTEGER = r"(-?[0-9]+)"
@@ -303,12 +300,11 @@ def _instances(cell, layout, found, prefix, move, claimed):
             continue
         for component in group.components:
             orientation = component.orientation
-            key = None if orientation is None else (orientation.mirror, orientation.x, orientation.y)
-            if key not in INSTANCE_SIGNS:
+            sign = instance_sign(orientation)
+            if sign is None:
                 raise MagError(f"{layout.source}: instance {prefix}{component.name} has the orientation "
                                f"{orientation.mirror} {orientation.x} {orientation.y}; instances are read only in "
                                "N 1 0 and M 0 1")
-            sign = INSTANCE_SIGNS[key]
             origin = _label(layout, prefix + component.name, port=False).centre
             if move is not None:
                 origin = move(origin)

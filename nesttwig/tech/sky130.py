@@ -221,6 +221,16 @@ def turn(orientation):
     return rotate
 
 
+# instances of a nested cell stand on the template's rows, as drawn or mirrored about a vertical axis
+INSTANCE_SIGNS = {None: 1, ("N", 1, 0): 1, ("M", 0, 1): -1}
+
+
+def instance_sign(orientation):
+    """The sign of x of an instance in the orientation, or None where it would leave the rows."""
+    key = None if orientation is None else (orientation.mirror, orientation.x, orientation.y)
+    return INSTANCE_SIGNS.get(key)
+
+
 def turned_box(move, box):
     x1, y1 = move(box[0], box[1])
     x2, y2 = move(box[2], box[3])
