@@ -7,7 +7,6 @@ import pytest
 from nesttwig.char import benchmark
 from nesttwig.char.spice import SpiceError, model_lines, models_path, read_corners
 from conftest import ROOT
-from test_char_sim import inverter_netlist
 
 TT = read_corners(ROOT / "signoff/ne.limits.toml")[0]
 
@@ -46,8 +45,8 @@ def test_slow_section_of_the_kit():
 
 
 def test_reference_figures_of_ne_inv_1_with_either_way_of_loading(tmp_path):
-    # The inverter's own devices from its CDL, so that the test needs no build.
-    netlist = inverter_netlist(tmp_path)
+    netlist = ROOT / "build" / "extracted" / "ne_inv_1.spice"
+    assert netlist.is_file(), f"no {netlist}: `make` extracts ne_inv_1 before the tests run"
     found = {}
     for way, lines in (("lib", benchmark.kit_line(TT.process)), ("section", model_lines(TT.process))):
         characteriser = benchmark.characteriser_for("ne_inv_1", netlist, TT, tmp_path / way, lines)
