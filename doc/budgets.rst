@@ -3,8 +3,8 @@ Budgets
 
 CI must end within 60 minutes on a machine of two cores. .ci/run prints the wall time of each
 step, and this table holds the figures of one run on two cores. The run was `bash .ci/run` on a
-clean clone of commit 628a507, under `taskset -c 0,1` with an empty HOME, on 2026-12-20 (Intel
-Xeon at 2.00 GHz, two of its cores).
+clean clone of commit 0e0b8d9, under `taskset -c 0,1` with an empty HOME, on 2026-12-20 (AMD
+EPYC, two of its cores).
 
 .. list-table::
    :header-rows: 1
@@ -13,28 +13,28 @@ Xeon at 2.00 GHz, two of its cores).
      - Measured on 2 cores
      - Planned for 2 cores
    * - install Python packages (make setup)
-     - 31 s
+     - 14 s
      - 2 min
-   * - pytest, without flows
-     - 149 s
-     - 2 min
-   * - build 4 cells (compactor or generator, Magic, the stream step and the layout check)
-     - 3 s
+   * - build 5 cells (compactor or generator, Magic, the stream step and the layout check)
+     - 1 s
      - 2 min for 11 cells
-   * - extract 4 cells (signoff extract)
-     - 3 s
+   * - extract 5 cells (signoff extract)
+     - 2 s
      - 2 min for 11 cells
-   * - characterise 4 cells at 2 corners, 2 workers
-     - 29 s
+   * - characterise 5 cells at 2 corners, 2 workers
+     - 80 s
      - 10 min
+   * - pytest, after the build
+     - 43 s
+     - 2 min
    * - synthesise, place and route the block
      - not built yet
      - 6 min
    * - signoff run
-     - 22 s
+     - 14 s
      - 25 min
    * - total
-     - 237 s
+     - 154 s
      - about 50 min
 
 ne_mux2_1 is the first cell whose characterisation is long. The run of
@@ -60,7 +60,7 @@ of an AMD EPYC, gave:
 Each corner is one ngspice session over the arcs of A0, A1 and S to X with their side states,
 so two workers run the two corners at once.
 
-The rows that are not built yet keep the plan's estimates. pytest holds eleven ngspice sessions
-of the characteriser's tests, each of which parses the kit's models once. signoff run is short
-because it has no benches and no block to judge yet. Characterisation time gives the
-time of each cell at 1 and 2 workers.
+The rows that are not built yet keep the plan's estimates. Each ngspice session loads only its
+corner's section of the kit's models, and Characterisation time gives the start of a session
+both ways (about 6.5 s and 0.2 s) and the time of each cell at 1 and 2 workers. signoff run is
+short because its benches are two and no block is routed yet.
