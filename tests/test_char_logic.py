@@ -249,6 +249,23 @@ def test_garbled_footprint_row_fails(tmp_path, text, message):
         datasheet.footprint_goal("ne_x_1", path)
 
 
+def test_two_footprint_rows_or_a_nameless_one_fail(tmp_path):
+    row = '[[spec]]\nname = "a"\nfigure = "ne_x_1.area_um2"\nmax = 5.87\n'
+    for text in (row + row, row.replace('name = "a"\n', "")):
+        path = tmp_path / "limits.toml"
+        path.write_text(text)
+        with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+            datasheet.footprint_goal("ne_x_1", path)
+
+
+def test_kit_arcs_of_both_senses_are_told_apart():
+    point = (ch.REFERENCE_SLEW, ch.REFERENCE_LOAD * 1e-3)
+    arcs = [row[0] for row in datasheet.timing_rows(datasheet.kit_cell("tt_025C_1v80", "mux2_1"), point)]
+    assert "A0 to X" in arcs
+    assert sorted(arc for arc in arcs if arc.startswith("S to X")) == ["S to X (negative unate)",
+                                                                      "S to X (positive unate)"]
+
+
 def test_missing_limits_file_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="cannot read"):
         datasheet.footprint_goal("ne_x_1", tmp_path / "none.toml")

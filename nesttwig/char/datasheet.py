@@ -59,9 +59,9 @@ def footprint_goal(name, limits):
             return None
         [row] = found
         sites = float(row["max"]) / (HEIGHT_UM * SITE_UM)
+        return row["name"], round(sites), bool(row.get("stretch"))
     except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"cannot read the footprint row of {name} from {limits}: {error}") from None
-    return row["name"], round(sites), bool(row.get("stretch"))
 
 
 def reference(cell):
@@ -73,16 +73,18 @@ def timing_rows(cell_group, point):
     rows = []
     for pin in cell_group.all("pin"):
         powers = {power.get("related_pin"): power for power in pin.all("internal_power")}
-        for timing in pin.all("timing"):
-            kind = timing.get("timing_type", "combinational")
-            if kind != "combinational":
-                continue
+        timings = [timing for timing in pin.all("timing") if timing.get("timing_type", "combinational") == "combinational"]
+        for timing in timings:
             related = timing.get("related_pin")
+            arc = f"{related} to {pin.name}"
+            # a pin may hold one group for each sense of the arc, as the kit's multiplexer does
+            if sum(other.get("related_pin") == related for other in timings) > 1:
+                arc += f" ({timing.get('timing_sense', 'no sense').replace('_', ' ')})"
             values = [1000 * timing.first(name).at(*point) for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
             energy = None
             if related in powers:
                 energy = 1000 * sum(powers[related].first(f"{edge}_power").at(*point) for edge in ("rise", "fall")) / 2
-            rows.append((f"{related} to {pin.name}", *values, energy))
+            rows.append((arc, *values, energy))
     return rows
 
 
