@@ -197,6 +197,7 @@ class _Compactor:
         self.unit = int(unit)
         self.nested = nested    # a nested cell's signal connectors are points, not pin bars
         self.blocks = {}        # instance: (Block, sign of x)
+        self.compacted = {}     # nested cell's id: its Block, compacted once for all its instances
         self.port_colors = {}   # signal connector of a nested cell: colours that end on it
         self.kinds = {}         # component: device, contact, pin, rail, body, point
         self.groups = {}
@@ -267,12 +268,10 @@ class _Compactor:
         if y != 0:
             raise CompactError(f"cell {self.cell.name}: instance {name} of {group.type} stands at y = {y} nm; an "
                                "instance shares the rows and rails of the template, so its Y is 0")
-        cache = getattr(self, "_block_cache", {})
-        self._block_cache = cache
-        if id(group.cell) not in cache:
-            cache[id(group.cell)] = _block(group.cell)
+        if id(group.cell) not in self.compacted:
+            self.compacted[id(group.cell)] = _block(group.cell)
         self.kinds[name] = "instance"
-        self.blocks[name] = (cache[id(group.cell)], sign)
+        self.blocks[name] = (self.compacted[id(group.cell)], sign)
         self.anchors[name] = {"X": (name, 0), "Y": (ORIGIN, 0)}
         self.values["X"][name] = x
 
@@ -851,8 +850,8 @@ class _Compactor:
     # results
 
     def marks(self, width):
-        """Places of the devices, contacts, points and instances, with the parts of each instance
-        as INSTANCE.NAME."""
+        """Places of the devices, contacts, points, instances and a nested cell's signal connectors, with
+        the parts of each instance as INSTANCE.NAME."""
         found = {}
         for name, kind in self.kinds.items():
             if kind in ("device", "contact", "point", "instance", "port"):

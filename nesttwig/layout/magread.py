@@ -292,7 +292,7 @@ def places(cell, layout, prefix="", move=None, claimed=None):
     return found
 
 
-def _instances(cell, layout, found, prefix, move, claimed):
+def _instances(cell, layout, prefix, move, claimed):
     """(path of the instance, nested cell, places in its own units) of every instance, inner ones too."""
     result = []
     for group in cell.groups:
@@ -316,7 +316,7 @@ def _instances(cell, layout, found, prefix, move, claimed):
             path = prefix + component.name + "."
             own = places(group.cell, layout, path, inner, claimed)
             result.append((path[:-1], group.cell, own))
-            result += _instances(group.cell, layout, own, path, inner, claimed)
+            result += _instances(group.cell, layout, path, inner, claimed)
     return result
 
 
@@ -435,7 +435,7 @@ def check(cell, path):
     claimed = {}
     found = places(cell, layout, claimed=claimed)
     broken = violations(cell, found, edges(cell, layout))
-    for path, inner, own in _instances(cell, layout, found, "", None, claimed):
+    for path, inner, own in _instances(cell, layout, "", None, claimed):
         broken += [InstanceViolation(path, violation) for violation in violations(inner, own)]
     return broken
 
