@@ -130,8 +130,9 @@ Twig colours
 A twig may give one width in the cell's units. It must be at least the least width and a whole
 number of 10 nm, so that a path centred on the grid keeps both edges on it.
 
-Connectors of a cell take one of the types input, output, inout, power and ground, which become
-the pin's direction and use in LEF.
+Connectors of a cell take one of the types input, output, tristate, inout, power and ground, which
+become the pin's direction and use in LEF. A tristate connector is a three-state output, written
+as DIRECTION OUTPUT TRISTATE.
 
 MACRO files
 -----------
@@ -145,7 +146,9 @@ its generator's drawing, while a MACRO one site wider must differ.
 
 ne_inv_1 is a CELL, which the compactor draws from cells/ne_inv_1/ne_inv_1.sticks
 (doc/compactor.rst), so signoff's drc and lvs judge the shapes of one-finger devices and of PC in
-the library. No library cell has a device of two or more fingers yet (signoff/pending).
+the library. ne_buf_4's output inverter (NHV_W260_F4 and a flipped PHV_W600_F4) is the first
+library device of several fingers, and it passed drc, abutment and lvs in `signoff run
+signoff/ne.toml` on the commit that added the cell.
 
 Rule table
 ----------

@@ -1,4 +1,4 @@
-"""The specification benches of ne_inv_1 and ne_mux2_1, run as signoff runs them, against the cells' Liberty."""
+"""The specification benches, run as signoff runs them, against the cells' Liberty."""
 
 import os
 import re
@@ -8,6 +8,7 @@ import pytest
 
 from conftest import ROOT, near
 from nesttwig.char import bench, liberty
+from nesttwig.char.characterise import drive_of
 from nesttwig.char.spice import SpiceError, read_corners
 
 BENCHES = ROOT / "benches"
@@ -48,7 +49,11 @@ def liberty_delays(cell, related, corner=TT):
     tables = [timings[0].first(name) for name in ("cell_rise", "cell_fall")]
     if None in tables:
         pytest.fail(f"{cell}: the arc from {related} lacks cell_rise or cell_fall")
-    return tuple(table.at(SLEW / liberty.NS, LOAD / liberty.PF) for table in tables)
+    return tuple(table.at(SLEW / liberty.NS, reference_load(cell) / liberty.PF) for table in tables)
+
+
+def reference_load(cell):
+    return LOAD * drive_of(cell)
 
 
 def signed(rise, fall):
@@ -67,7 +72,7 @@ def reference(tmp_path_factory):
     def run(cell):
         if cell not in figures:
             deck = BENCHES / f"{cell.removeprefix('ne_')}.sp"
-            figures[cell] = bench.run(deck, extracted(cell), cell, TT, tmp_path_factory.mktemp(cell), SLEW, LOAD)
+            figures[cell] = bench.run(deck, extracted(cell), cell, TT, tmp_path_factory.mktemp(cell), SLEW, reference_load(cell))
         return figures[cell]
     return run
 
@@ -117,6 +122,15 @@ def test_inv_1_prints_its_delays_by_output_edge(reference):
     rise, fall = liberty_delays("ne_inv_1", "A")
     assert figures["a_rise"] == near(rise * liberty.NS, rel=0.02)
     assert figures["a_fall"] == near(fall * liberty.NS, rel=0.02)
+
+
+@pytest.mark.parametrize("cell, related", [("ne_buf_4", "A")])
+def test_driver_mismatch_matches_its_liberty(reference, cell, related):
+    figures = reference(cell)
+    expected = signed(*liberty_delays(cell, related))
+    assert abs(figures["mismatch_pct"] - abs(expected)) <= 1
+    assert (figures["signed_pct"] > 0) == (expected > 0)
+    assert abs(figures["signed_pct"] - expected) <= 1
 
 
 def test_mux2_1_mismatch_matches_its_liberty(reference):

@@ -6,6 +6,7 @@ import pytest
 
 from nesttwig.char import __main__ as char_main, characterise as ch, datasheet, liberty, specify, verilog
 from nesttwig.char.arcs import find_arcs, slowest
+from nesttwig.char.spice import Corner
 from conftest import ROOT, near
 
 MODULE = """module {name} (
@@ -54,6 +55,39 @@ def test_three_state_split(tmp_path, expression, function, off):
     assert (verilog.liberty_text(output.function), verilog.liberty_text(output.three_state)) == (function, off)
 
 
+PRIMITIVE = MODULE.replace("    assign X = {expression};", "    {expression}")
+
+
+@pytest.mark.parametrize("line, function, off", [
+    ("bufif0 (X, A0, S);", "A0", "S"),
+    ("bufif1 drive (X, A0, S);", "A0", "!S"),
+    ("notif0 (X, A1, S);", "!A1", "S"),
+    ("notif1 (X, A1, S);", "!A1", "!S"),
+    ("buf (X, A0);", "A0", None),
+    ("not (X, S);", "!S", None),
+])
+def test_primitives(tmp_path, line, function, off):
+    path = tmp_path / "primitive.v"
+    path.write_text(PRIMITIVE.format(name="primitive", expression=line))
+    output = verilog.read(path).output("X")
+    assert verilog.liberty_text(output.function) == function
+    assert (off if output.three_state is None else verilog.liberty_text(output.three_state)) == off
+
+
+@pytest.mark.parametrize("lines, message", [
+    ("bufif0 (X, A0);", "takes 3 port names"),
+    ("bufif0 (X, A0 & A1, S);", "takes 3 port names"),
+    ("not (X, S, A0);", "takes 2 port names"),
+    ("bufif0 (X, A0, S);\n    assign X = A1;", "driven twice"),
+    ("bufif0 (X, A0, B);", "no inputs"),
+])
+def test_garbled_primitives_fail(tmp_path, lines, message):
+    path = tmp_path / "primitive.v"
+    path.write_text(PRIMITIVE.format(name="primitive", expression=lines))
+    with pytest.raises(verilog.FunctionError, match=message):
+        verilog.read(path)
+
+
 @pytest.mark.parametrize("expression, message", [
     ("A0 & ", "expected a term"),
     ("A0 $ A1", "cannot read"),
@@ -70,10 +104,10 @@ def test_garbled_models_fail(tmp_path):
         verilog.read(tmp_path / "none.v")
     path = tmp_path / "twice.v"
     path.write_text(MODULE.format(name="twice", expression="A0;\n    assign X = A1"))
-    with pytest.raises(verilog.FunctionError, match="assigned twice"):
+    with pytest.raises(verilog.FunctionError, match="driven twice"):
         verilog.read(path)
     path.write_text(MODULE.format(name="none", expression="A0").replace("assign X = A0;", ""))
-    with pytest.raises(verilog.FunctionError, match="has no assign"):
+    with pytest.raises(verilog.FunctionError, match="is not driven"):
         verilog.read(path)
     path.write_text(MODULE.format(name="inout", expression="A0").replace("input  wire S", "inout  wire S"))
     with pytest.raises(verilog.FunctionError, match="inout that is no supply"):
@@ -166,6 +200,30 @@ def test_table_interpolation_by_hand(tmp_path):
     assert table.at(0.3, 0.01) == near(3.0)
     assert table.at(0.1, 0.03) == near(2.0)
     assert table.at(0.5, 0.01) == near(5.0)
+
+
+def test_enable_arc_keeps_its_own_load_points(tmp_path):
+    buffer = verilog.read(ROOT / "tests/cases/switch_ebuf.v")
+    grid = ch.Grid((1e-10, 3e-10), (1e-14, 3e-14), (1e-10, 1e-14))
+    arcs = []
+    for arc in find_arcs(buffer):
+        loads = [1e-14, 1.5e-14, 3e-14] if arc.kind == "three_state_enable" else list(grid.loads)
+        shape = [[1e-9 * (1 + column) for column in range(len(loads))] for _ in grid.slews]
+        tables = {"cell_rise": shape, "cell_fall": shape}
+        if arc.kind != "three_state_disable":
+            tables |= {"rise_transition": shape, "fall_transition": shape}
+        arcs.append({"pin": arc.pin, "related": arc.related, "kind": arc.kind, "sense": arc.sense,
+                     "slews": list(grid.slews), "loads": loads, "tables": tables})
+    capacitance = {pin: {"rise": 1e-15, "fall": 1e-15} for pin in ("A", "TE", "Z")}
+    result = ch.Result("switch_ebuf", "tt", 3.3, 25, grid, arcs=arcs, capacitance=capacitance)
+    corner = Corner("tt_025C_3v30", "tt", 3.3, 25)
+    liberty.write(tmp_path / "small.lib", corner, [(buffer, result, 5.0)], "a test")
+    library = liberty.read(tmp_path / "small.lib")
+    assert {template.name for template in library.all("lu_table_template")} == {"delay_2x2", "delay_2x3"}
+    timings = {timing.get("timing_type"): timing for timing in library.first("cell", "switch_ebuf").first("pin", "Z").all("timing")}
+    enable = timings["three_state_enable"].first("cell_rise")
+    assert enable.at(0.1, 0.015) == near(2.0)
+    assert timings["combinational"].first("cell_rise").at(0.1, 0.03) == near(2.0)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -290,6 +348,55 @@ def between(share, other=0.5):
 def test_between_points_bound(share, other, misses):
     lines, missed = char_main.between_report(between(share, other))
     assert len(lines) == 2 and len(missed) == misses
+
+
+def test_between_point_keys_name_the_arc_kind():
+    arc = {"related": "TE_B", "pin": "Z", "kind": "three_state_enable"}
+    assert char_main.item_of("ne_ebufn_2", "ss_100C_3v00", arc, "rise", "delay") == "ne_ebufn_2/ss_100C_3v00/TE_B-Z/enable/rise/delay"
+    assert char_main.item_of("ne_inv_1", "tt", {"related": "A", "pin": "Y"}, "fall", "delay") == "ne_inv_1/tt/A-Y/fall/delay"
+
+
+PENDING_ROWS = """# open items
+ne:routed                        no block yet
+library:char:between:ne_inv_1/tt_025C_3v30/A-Y/rise/delay   misses by 1.2 times
+"""
+
+
+def run_report(tmp_path, monkeypatch, share, rows=PENDING_ROWS):
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    (tmp_path / "signoff/pending").write_text(rows)
+    monkeypatch.setattr(char_main, "ROOT", tmp_path)
+    monkeypatch.setattr(char_main, "characterise_all", lambda names, build, workers: (None, [None], between(share)))
+    monkeypatch.setattr(char_main, "write_views", lambda *args: None)
+    return char_main.main(["ne_inv_1"])
+
+
+def test_listed_between_point_miss_does_not_stop(tmp_path, monkeypatch, capsys):
+    assert run_report(tmp_path, monkeypatch, 1.2) == 0
+    assert "ne_inv_1/tt_025C_3v30/A-Y/rise/delay between points: 120 % of the allowed error (listed miss)" in capsys.readouterr().out
+
+
+def test_unlisted_between_point_miss_stops(tmp_path, monkeypatch, capsys):
+    assert run_report(tmp_path, monkeypatch, 1.2, PENDING_ROWS.replace("rise/delay", "fall/delay")) == 3
+    assert "does not list" in capsys.readouterr().err
+
+
+def test_listed_row_that_now_holds_stops(tmp_path, monkeypatch, capsys):
+    assert run_report(tmp_path, monkeypatch, 0.9) == 3
+    assert "now hold" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("rows", [
+    "library:char:between:ne_inv_1/tt_025C_3v30/A-Y/rise   no quantity\n",
+    "library:char:between:ne_inv_1/tt_025C_3v30/A-Y/rise/delay\n",
+])
+def test_garbled_between_point_row_fails(tmp_path, monkeypatch, rows):
+    assert run_report(tmp_path, monkeypatch, 0.9, rows) == 2
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(char_main.CharError, match="no pending list"):
+        char_main.listed_misses(tmp_path / "none")
 
 
 def test_characteriser_interpolation_by_hand():

@@ -48,6 +48,9 @@ FEASIBLE["sky130_nested_buffer"] = (NESTED_BUFFER, ())
 MULTIPLEXER = ROOT / "cells" / "ne_mux2_1" / "ne_mux2_1.sticks"
 FEASIBLE["ne_mux2_1"] = (MULTIPLEXER, ())
 WIDTHS["ne_mux2_1"] = 16 * t.SITE
+BUFFER = ROOT / "cells" / "ne_buf_4" / "ne_buf_4.sticks"
+FEASIBLE["ne_buf_4"] = (BUFFER, ())
+WIDTHS["ne_buf_4"] = 13 * t.SITE
 
 SUPPLIES = "CONNECTOR (power): VPWR 0,814, VPB 0,814; CONNECTOR (ground): VGND 0,0, VNB 0,0;"
 
@@ -637,3 +640,18 @@ def test_instance_read_in_another_orientation_fails(nested_mag):
     cell = edited(NESTED_BUFFER, ("second M 0 1 600,0", "second N -1 0 600,0"))
     with pytest.raises(magread.MagError, match="instance second has the orientation N -1 0"):
         magread.check(cell, nested_mag)
+
+
+@pytest.mark.parametrize("kind, direction", [("output", "output"), ("tristate", "tristate"), ("inout", "bidirectional")])
+def test_connector_type_gives_the_pin_direction(tmp_path, kind, direction):
+    path = tmp_path / "sky130_tinv.sticks"
+    path.write_text((CASES / "sky130_tinv.sticks").read_text().replace("CONNECTOR (output): Z", f"CONNECTOR ({kind}): Z"))
+    ports = {port.name: port for port in compact_file(path).drawing.ports}
+    assert (ports["Z"].direction, ports["A"].direction) == (direction, "input")
+
+
+def test_unknown_connector_type_fails(tmp_path):
+    path = tmp_path / "sky130_tinv.sticks"
+    path.write_text((CASES / "sky130_tinv.sticks").read_text().replace("CONNECTOR (output): Z", "CONNECTOR (threestate): Z"))
+    with pytest.raises(SticksError, match="connector is one of"):
+        compact_file(path)

@@ -59,7 +59,7 @@ def access_tracks(shapes, obstructions):
     return tracks
 
 
-@pytest.mark.parametrize("name", ["ne_inv_1", "ne_mux2_1"])
+@pytest.mark.parametrize("name", ["ne_inv_1", "ne_mux2_1", "ne_buf_4"])
 def test_every_signal_pin_has_two_tracks(name):
     pins, obstructions = read_lef((ROOT / "lef" / f"{name}.lef").read_text())
     assert pins

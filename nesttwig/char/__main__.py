@@ -18,6 +18,8 @@ from .spice import SpiceError, read_corners
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = "signoff/ne.limits.toml"
+PENDING = "signoff/pending"
+PREFIX = "library:char:between:"
 GENERATOR = "`make char` (python -m nesttwig.char)"
 
 
@@ -93,29 +95,63 @@ def main(argv=None):
     for (name, corner), result in results.items():
         if result:
             print(f"{name} {corner}: {result.runs} runs in {result.seconds:.1f} s")
-    lines, missed = between_report(results)
+    try:
+        listed = listed_misses(ROOT / PENDING)
+    except CharError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    lines, missed = between_report(results, listed)
     print("\n".join(lines))
     print(f"characterised {len(args.cells)} cells at {len(corners)} corners with {args.workers} workers in "
           f"{time.monotonic() - began:.1f} s")
-    if missed:
-        print(f"error: between grid points the tables miss signoff's bound in {len(missed)} places; add index points:",
-              *missed, sep="\n  ", file=sys.stderr)
-        return 3
-    return 0
+    stale = sorted(key for key in listed if key.split("/")[0] in args.cells and key not in missed)
+    unlisted = [line for key, line in missed.items() if key not in listed]
+    if stale:
+        print(f"error: {PENDING} lists between-point misses that now hold; remove the rows:",
+              *(f"{PREFIX}{key}" for key in stale), sep="\n  ", file=sys.stderr)
+    if unlisted:
+        print(f"error: between grid points the tables miss signoff's bound in {len(unlisted)} places that {PENDING} "
+              "does not list; add index points:", *unlisted, sep="\n  ", file=sys.stderr)
+    return 3 if stale or unlisted else 0
 
 
-def between_report(results):
-    """(a line for each arc, edge and quantity; the lines whose table misses the bound halfway between points)."""
-    lines, missed = [], []
+def item_of(name, corner, arc, edge, quantity):
+    """The key of one table's between-point figure, as a pending row names it."""
+    kind = "" if arc.get("kind", "combinational") == "combinational" else "/" + arc["kind"].split("_")[-1]
+    return f"{name}/{corner}/{arc['related']}-{arc['pin']}{kind}/{edge}/{quantity}"
+
+
+def listed_misses(path):
+    """The between-point misses that the pending list holds, by key."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"no pending list at {path}")
+    listed = set()
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith(PREFIX):
+            words = line.split(None, 1)
+            key = words[0][len(PREFIX):]
+            if key.count("/") != 4 or len(words) < 2:
+                raise CharError(f"{path}:{number}: a between-point row is {PREFIX}CELL/CORNER/ARC/EDGE/QUANTITY "
+                                "and its reason")
+            listed.add(key)
+    return listed
+
+
+def between_report(results, listed=frozenset()):
+    """(a line for each arc, edge and quantity; {key: line} of the tables that miss the bound halfway
+    between points). A line says whether its miss is listed."""
+    lines, missed = [], {}
     for (name, corner), result in results.items():
         for arc in result.arcs if result else []:
             for edge, quantities in arc["between"].items():
                 for quantity, worst in quantities.items():
-                    line = (f"{name} {corner} {arc['related']}-{arc['pin']} {edge} {quantity} between points: "
-                            f"{100 * worst['share_of_allowed']:.0f} % of the allowed error")
-                    lines.append(line)
+                    key = item_of(name, corner, arc, edge, quantity)
+                    line = f"{key} between points: {100 * worst['share_of_allowed']:.0f} % of the allowed error"
                     if worst["share_of_allowed"] > 1:
-                        missed.append(line)
+                        missed[key] = line
+                        line += " (listed miss)" if key in listed else " (miss)"
+                    lines.append(line)
     return lines, missed
 
 

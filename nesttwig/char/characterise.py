@@ -23,6 +23,7 @@ NS, FF = 1e-9, 1e-15
 # index grid: 20-80 % input transition, and load per unit of drive
 SLEWS = (0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1.0, 1.5)
 LOADS = (1.0, 3.0, 5.0, 10.0, 15.0, 25.0, 45.0, 80.0)
+ENABLE_LOADS = (1.0, 1.5, 2.0, 2.5, 3.0, 5.0, 10.0, 15.0, 25.0, 45.0, 80.0)
 REFERENCE_SLEW = 0.2
 REFERENCE_LOAD = 15.0
 
@@ -98,10 +99,11 @@ class Result:
 class Characteriser:
     disable_pull_ohms = DISABLE_PULL_OHMS
 
-    def __init__(self, logic, netlist, corner, folder, grid=None, step_cap=STEP_CAP):
+    def __init__(self, logic, netlist, corner, folder, grid=None, step_cap=STEP_CAP, enable_grid=None):
         self.logic, self.corner = logic, corner
         self.vdd = corner.vdd
         self.grid = grid or Grid.for_cell(logic.name)
+        self.enable_grid = enable_grid or grid or Grid.for_cell(logic.name, loads=ENABLE_LOADS)
         self.bench = Bench(logic.name, netlist, corner, logic.inputs, [output.name for output in logic.outputs])
         self.folder = folder
         self.step_cap = step_cap
@@ -159,9 +161,15 @@ class Characteriser:
 
     # arcs
 
+    def grid_of(self, arc):
+        """An enable arc's output shares charge with the stack's inner node at light loads, where
+        its delay and transition bend between the common grid's points, so it has more of them."""
+        return self.enable_grid if arc.kind == "three_state_enable" else self.grid
+
     def characterise_arc(self, arc, between=False):
-        grid = self.grid
-        entry = {"pin": arc.pin, "related": arc.related, "kind": arc.kind, "sense": arc.sense, "tables": {}, "chosen": {}, "between": {}}
+        grid = self.grid_of(arc)
+        entry = {"pin": arc.pin, "related": arc.related, "kind": arc.kind, "sense": arc.sense,
+                 "slews": list(grid.slews), "loads": list(grid.loads), "tables": {}, "chosen": {}, "between": {}}
         for edge in (0, 1):
             cases = arc.cases_for(edge)
             if not cases:
@@ -188,10 +196,10 @@ class Characteriser:
                     values = np.array([worst[point][quantity] for point in grid.points()]).reshape(shape)
                     entry["tables"][name.format(EDGES[edge])] = values.tolist()
             if between:
-                entry["between"][EDGES[edge]] = self.between_errors(arc, chosen, entry["tables"], edge, at)
+                entry["between"][EDGES[edge]] = self.between_errors(grid, chosen, entry["tables"], edge, at)
         return entry
 
-    def between_errors(self, arc, chosen, tables, edge, at):
+    def between_errors(self, grid, chosen, tables, edge, at):
         """The worst miss of the tables' interpolation halfway between points, as signoff judges a table.
 
         A delay must match the slowest state there, and a transition must lie within the range
@@ -203,14 +211,14 @@ class Characteriser:
                 continue
             values = np.array(tables[name.format(EDGES[edge])])
             largest = None
-            for point in self.grid.between():
+            for point in grid.between():
                 found = {case: at(case, point) for case in chosen}
                 if quantity == "delay":
                     simulated = [found[slowest({case: found[case]["delay"] for case in chosen})]["delay"]]
                 else:
                     simulated = [found[case][quantity] for case in chosen]
                 low, high = min(simulated), max(simulated)
-                stated = interpolate(self.grid, values, *point)
+                stated = interpolate(grid, values, *point)
                 share = max((low - stated) / allowed(low), (stated - high) / allowed(high), 0.0)
                 if largest is None or share > largest["share_of_allowed"]:
                     largest = {"slew": point[0], "load": point[1], "table": stated, "simulated": [low, high],
@@ -253,11 +261,17 @@ class Characteriser:
         held = [(0, ENABLE_PULL_SIEMENS), (START - 0.1 * NS, ENABLE_PULL_SIEMENS), (START - 0.05 * NS, 0), (1, 0)]
         return held, [(0, volts), (1, volts)]
 
-    def output_capacitance(self, pin):
-        """A disabled three-state output, driven through a stiff pull that ramps it from rail to rail."""
-        states = [levels for levels in self.logic.states() if self.logic.value(pin, levels) == "z"][:MOST_STATES]
+    def output_capacitance(self, pin, states=None):
+        """A disabled three-state output, driven through a stiff pull that ramps it from rail to rail.
+
+        states defaults to the first MOST_STATES input states that disable the output."""
+        if states is None:
+            states = [levels for levels in self.logic.states() if self.logic.value(pin, levels) == "z"][:MOST_STATES]
         if not states:
             raise MeasureError(f"{pin} is never disabled")
+        enabled = [levels for levels in states if self.logic.value(pin, levels) != "z"]
+        if enabled:
+            raise MeasureError(f"{pin} is driven in the state {enabled[0]}")
         slew = self.grid.reference[0]
         charges = {0: [], 1: []}
         for levels in states:

@@ -97,7 +97,7 @@ def write(path, corner, cells, generator):
     out.attribute("default_operating_conditions", quoted(corner.name))
     for supply, level in (("VPWR", 1), ("VGND", 0), ("VPB", 1), ("VNB", 0)):
         out.line(f'voltage_map ("{supply}", {level * corner.vdd:g}) ;')
-    templates = sorted({(len(result.grid.slews), len(result.grid.loads)) for result in timed})
+    templates = sorted({tuple(map(len, index_of(arc, result.grid))) for result in timed for arc in result.arcs})
     for rows, columns in templates:
         for kind, name, variable in (("lu_table_template", "delay", "input_net_transition"),
                                      ("power_lut_template", "energy", "input_transition_time")):
@@ -175,15 +175,21 @@ def write_capacitance(out, capacitance):
     out.attribute("fall_capacitance", f"{capacitance['fall'] / PF:.6g}")
 
 
+def index_of(arc, grid):
+    """An arc's own slews and loads, where it has more points than the cell's grid."""
+    return arc.get("slews", grid.slews), arc.get("loads", grid.loads)
+
+
 def write_timing(out, arc, grid):
-    template = f"delay_{len(grid.slews)}x{len(grid.loads)}"
+    slews, loads = index_of(arc, grid)
+    template = f"delay_{len(slews)}x{len(loads)}"
     out.open("timing")
     out.attribute("related_pin", quoted(arc["related"]))
     out.attribute("timing_type", arc["kind"])
     out.attribute("timing_sense", arc["sense"])
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         if name in arc["tables"]:
-            out.table(name, template, grid.slews, grid.loads, arc["tables"][name], NS)
+            out.table(name, template, slews, loads, arc["tables"][name], NS)
         elif arc["kind"] == "three_state_disable" and name.endswith("_transition"):
             # A released net's edge belongs to the driver that takes it over, so the disable
             # transition is a scalar zero, as in the kit's libraries.
@@ -194,12 +200,13 @@ def write_timing(out, arc, grid):
 
 
 def write_power(out, arc, grid):
-    template = f"energy_{len(grid.slews)}x{len(grid.loads)}"
+    slews, loads = index_of(arc, grid)
+    template = f"energy_{len(slews)}x{len(loads)}"
     out.open("internal_power")
     out.attribute("related_pin", quoted(arc["related"]))
     for edge in ("rise", "fall"):
         if f"{edge}_energy" in arc["tables"]:
-            out.table(f"{edge}_power", template, grid.slews, grid.loads, arc["tables"][f"{edge}_energy"], PJ)
+            out.table(f"{edge}_power", template, slews, loads, arc["tables"][f"{edge}_energy"], PJ)
     out.close()
 
 

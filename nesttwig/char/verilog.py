@@ -1,8 +1,9 @@
 """The logic of a cell, read from its hand-written Verilog model.
 
-The model has ANSI ports and one continuous assignment per output. Expressions may use !, ~, &,
-|, ^, ?: and the constants 1'b0, 1'b1 and 1'bz. An output is three-state when a ?: has 1'bz on one
-side; its Liberty function is the other side and its three_state condition is the select.
+The model has ANSI ports and drives each output once, by a continuous assignment or by one of the
+primitives buf, not, bufif0, bufif1, notif0 and notif1 on input names. Expressions may use !, ~,
+&, |, ^, ?: and the constants 1'b0, 1'b1 and 1'bz. An output is three-state when a ?: has 1'bz on
+one side; its Liberty function is the other side and its three_state condition is the select.
 """
 
 import itertools
@@ -178,6 +179,22 @@ def split_three_state(expression):
     return expression, None
 
 
+PRIMITIVE = re.compile(r"\b(bufif0|bufif1|notif0|notif1|buf|not)\b\s*(?:\w+\s*)?\(([^)]*)\)\s*;")
+
+# the expression that each primitive drives: {0} its input, {1} its control
+PRIMITIVES = {"buf": "{0}", "not": "!{0}", "bufif0": "{1} ? 1'bz : {0}", "bufif1": "{1} ? {0} : 1'bz",
+              "notif0": "{1} ? 1'bz : !{0}", "notif1": "{1} ? !{0} : 1'bz"}
+
+
+def primitive(path, kind, terminals):
+    """(output, expression) of one primitive instance."""
+    names = [terminal.strip() for terminal in terminals.split(",")]
+    count = 2 if kind in ("buf", "not") else 3
+    if len(names) != count or not all(re.fullmatch(r"[A-Za-z_]\w*", name) for name in names):
+        raise FunctionError(f"{path}: cannot read {kind} ({terminals.strip()}): the model takes {count} port names")
+    return names[0], PRIMITIVES[kind].format(*names[1:], "")
+
+
 def read(path):
     path = Path(path)
     if not path.is_file():
@@ -203,14 +220,16 @@ def read(path):
             raise FunctionError(f"{path}: {port} is an inout that is no supply")
     body = re.sub(r"\bspecify\b.*?\bendspecify\b", "", body, flags=re.S)
     assigns = {}
-    for target, expression in re.findall(r"\bassign\s+(\w+)\s*=\s*([^;]*);", body):
+    driven = re.findall(r"\bassign\s+(\w+)\s*=\s*([^;]*);", body)
+    driven += [primitive(path, *found) for found in re.findall(PRIMITIVE, body)]
+    for target, expression in driven:
         if target in assigns:
-            raise FunctionError(f"{path}: {target} is assigned twice")
+            raise FunctionError(f"{path}: {target} is driven twice")
         assigns[target] = parse_expression(expression)
     logic = CellLogic(name, inputs, [], supplies, assigns)
     for port in outputs:
         if port not in assigns:
-            raise FunctionError(f"{path}: the output {port} has no assign")
+            raise FunctionError(f"{path}: the output {port} is not driven")
         unknown = names(assigns[port]) - set(inputs)
         if unknown:
             raise FunctionError(f"{path}: {port} reads {', '.join(sorted(unknown))}, which are no inputs")

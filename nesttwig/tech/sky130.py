@@ -42,7 +42,7 @@ COLORS = {
     "met1": ("metal1", rule("met1.1")),
 }
 
-CONNECTOR_TYPES = ("input", "output", "inout", "power", "ground")
+CONNECTOR_TYPES = ("input", "output", "tristate", "inout", "power", "ground")
 
 # quarter turns: the direction of the +x axis and where it takes (x, y)
 TURNS = {
