@@ -6,7 +6,7 @@ VENV     := .venv
 PY       := $(VENV)/bin/python
 BUILD    := build
 
-CELLS    := ne_tapvpwrvgnd_1 ne_fill_1 ne_conb_1 ne_inv_1 ne_mux2_1 ne_buf_4
+CELLS    := ne_tapvpwrvgnd_1 ne_fill_1 ne_conb_1 ne_inv_1 ne_mux2_1 ne_buf_4 ne_ebufn_2
 WORKERS  ?= 2
 
 # run a recipe line and print its wall time, for the budget table in doc/budgets.rst

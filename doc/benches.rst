@@ -18,6 +18,12 @@ vdd, slew and cload, and judges every figure that the deck prints as "name = num
    * - benches/mux2_1.sp
      - A0 to X with A1 low and high (S low), A1 to X with A0 low and high (S high)
      - a delay for each arc, side state and output edge, signed_pct, mismatch_pct, skew_pct
+   * - benches/buf_4.sp
+     - A to X
+     - a_rise, a_fall, signed_pct, mismatch_pct
+   * - benches/ebufn_2.sp
+     - A to Z with TE_B low
+     - a_rise, a_fall, signed_pct, mismatch_pct
 
 The input is a straight ramp whose 20 to 80 % time is {slew}, so the full ramp takes slew/0.6.
 Delays run from 50 % of the input to 50 % of the output, and each is named by the edge of the
@@ -25,7 +31,8 @@ output, so that t_rise is the delay to a rising output. signed_pct is 100 (t_ris
 their mean for the worst arc and side state, and mismatch_pct is its size. skew_pct compares A0
 to X with A1 to X for each output edge, pairing the arcs whose idle data input sits at the same
 level, and takes the worst of the four pairs. The multiplexer's deck runs its four arcs in one
-transient of four 12 ns segments.
+transient of four 12 ns segments. The three-state driver's deck holds TE_B low and leaves 6 ns
+between its two edges, so that the falling edge at 90 fF starts from a settled output.
 
 The worst arc is picked in one expression that compares every arc with the others. An earlier
 form compared each arc with the mismatch_pct that a previous measure had computed, and the
@@ -34,7 +41,8 @@ last arc was taken instead of the worst.
 
 nesttwig/char/bench.py renders a deck as signoff does, on a netlist of our choice, so that the
 tests can run it on the built cells and on edited copies. tests/test_benches.py holds each deck
-to the cell's Liberty at 200 ps and 15 fF at tt_025C_3v30: the mismatch within one percentage
+to the cell's Liberty at the reference point (200 ps and 15 fF per unit of drive, so 60 fF for
+ne_buf_4 and 30 fF for ne_ebufn_2) at tt_025C_3v30: the mismatch within one percentage
 point of the one from cell_rise and cell_fall, the signed figure with the same sign and within
 one point, and the multiplexer's skew within one point of the one from its A0 and A1 tables.
 3 fF added on one input inverter's output must raise the skew above 5 %, the pick must find the

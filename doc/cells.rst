@@ -40,7 +40,17 @@ stick file draws a MACRO.
      - 16
      - n 0.65 throughout, p 1.70, the output inverter's p 1.58
      - compacted from cells/ne_mux2_1/ne_mux2_1.sticks, with two instances of one nested data path
-   * - ne_ebufn_2, ne_buf_4, ne_inv_4, ne_einvp_1, ne_mux2i_1, ne_mux4_1
+   * - ne_buf_4
+     - X = A
+     - 13
+     - input inverter n 0.65, p 1.70; output inverter four fingers of n 0.65 and p 1.50
+     - compacted from cells/ne_buf_4/ne_buf_4.sticks
+   * - ne_ebufn_2
+     - Z = A while TE_B is low, else high impedance
+     - 14
+     - input inverters n 0.59, p 1.68; stack of two fingers a device, n 0.62, p 1.68
+     - compacted from cells/ne_ebufn_2/ne_ebufn_2.sticks
+   * - ne_inv_4, ne_einvp_1, ne_mux2i_1, ne_mux4_1
      -
      -
      -
@@ -160,6 +170,195 @@ The run of `.venv/bin/python studies/mux2_1_drivers.py` on commit 01246ca printe
    * - A0-to-X growth against R C(A0) = 22.63 ps
      - 22.42 ps (A0 rising), 23.24 ps (A0 falling), either side state
      - 15.84 to 29.41 ps
+
+ne_buf_4
+--------
+
+The buffer is the platform's buffer for the router's repair steps. An input inverter of one
+column drives AB, and AB drives an output inverter of four fingers, NHV_W260_F4 and PHV_W600_F4.
+Four fingers give the n-channel width of drive 4 (4 times 0.65 um) inside the n-channel column,
+since three fingers would need 0.87 um each. The p-channel device is flipped (M 0 -1) so that its
+source strap faces VPWR, and its gates join the n-channel gates through the first gate column to
+the contact g2 left of the devices. Both source straps stand closer than li.3 to their rails, so
+li1 twigs through the ground and power points fill the two notches. X is the drain strap, and no
+met1 other than the rails is drawn, so tests/test_pin_access.py finds A and X free on their
+tracks.
+
+The widths come from the width study below. The p-channel fingers are 1.50 um, narrower than the
+column, because at 1.70 um the output's falling edge comes late against its rising edge. The
+specification row as `signoff run signoff/ne.toml` printed it on commit 2559035, from
+benches/buf_4.sp at 200 ps on its own extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - 20 fF
+     - 60 fF
+     - 180 fF
+     - Limit
+   * - buf_4_mismatch (%)
+     - tt_025C_3v30
+     - 0.30
+     - 0.42
+     - 0.34
+     - 5
+   * - buf_4_mismatch (%)
+     - ss_100C_3v00
+     - 1.85
+     - 1.34
+     - 0.09
+     - 5
+
+Width study
+~~~~~~~~~~~
+
+studies/widths.py writes each candidate's widths into a copy of the stick file and the CDL,
+compacts, streams and extracts it in its own folder, and runs benches/buf_4.sp at the three loads
+and both corners. The table gives the signed mismatch, so a positive figure is a late rising
+edge. Each candidate moves one group from the drawn widths: n1 and p1 are the input inverter, n2
+and p2 the output fingers. The drawn stick file's suggested places fit 1.50 um p-channel
+fingers, and two candidates carry the edits that wider fingers need (those of
+tests/cases/sky130_buf4_x4.sticks), while 0.55 and 0.57 um n-channel fingers drop the twig that
+fills the ground notch. p-channel fingers of 1.40 and 1.30 um do not compact with these places,
+because the drain straps of the two rows no longer merge in the gap and stand closer than li.3.
+
+.. include:: widths_ne_buf_4.rst
+
+Each width moves the mismatch one way at every load, so widths alone balance this cell well: the
+drawn widths stay within 1.9 % at all six points. The input inverter sets the edge balance as
+much as the output stage does, since a rising X follows a falling AB.
+
+ne_ebufn_2
+----------
+
+The three-state driver has an inverter on A (output AN), an inverter on TE_B (output TE) and a
+three-state inverter of drive 2 on Z. In the stack the enable devices sit at the rails (gate TE_B
+in the p-channel row, TE in the n-channel row) and the data devices, both gated by AN, on Z.
+Drive 2 means two series stacks in parallel, so each stack device is two fingers. Each row holds
+one strip, rail, enable, inner node, data, Z, data, inner node, enable, rail, and the two inner
+nodes of a row are separate nets, as the CDL has them (NM1, NM2, PM1 and PM2). The two input
+inverters share a source column, so their widths are one group.
+
+The data gates cross the gap straight and are joined there at AN's contact. The enable gates
+leave the strip at its ends, because a gate contact in the gap under a p-channel gate of 1.68 um
+would stand closer than poly.2 to the gate's end. The n-channel enable gates go down under the
+row to TE's contacts, and the p-channel ones go over the top of the row. Over a p-channel row
+wider than 1.68 um that poly can't keep both poly.4 from the diffusion and poly.5 from the taps
+of the row above, which is why the p-channel devices stop 0.02 um short of the column. TE crosses
+on met1 over the n-channel row, TE_B at the height of the gate contacts and AN above the gap. Z
+is a tristate connector, so its LEF pin says DIRECTION OUTPUT TRISTATE, and the Verilog model is
+``bufif0 (Z, A, TE_B)``.
+
+The cell is 14 sites (6.72 um) against the 9-site footprint goal. A schematic estimate found 13
+sites possible only with stack p-channel devices of 1.48 um or less.
+
+The specification row as `signoff run signoff/ne.toml` printed it on the tree of commit
+COMMIT_EBUFN, from benches/ebufn_2.sp at 200 ps on its own extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - 10 fF
+     - 30 fF
+     - 90 fF
+     - Limit
+   * - ebufn_2_mismatch (%)
+     - tt_025C_3v30
+     - 1.24
+     - 0.15
+     - 2.41
+     - 5
+   * - ebufn_2_mismatch (%)
+     - ss_100C_3v00
+     - 0.69
+     - 1.72
+     - 2.14
+     - 5
+
+Three-state views
+~~~~~~~~~~~~~~~~~
+
+The Liberty's Z is a three-state pin (``three_state : "TE_B"``) with A to Z, and TE_B to Z
+enable and disable arcs. The enable arcs have a grid of their own with more points at light loads
+and slow edges (doc/characterisation.rst), on which every table holds signoff's bound halfway
+between points. signoff's liberty and arcs checks passed the TE_B arcs at both corners. Its arcs
+check does not simulate disable arcs, so tests/test_disable_arcs.py runs two plain decks
+(tests/cases/ebufn_2_disable_rise.sp and _fall.sp) that release Z against a 50 kOhm resistor, and
+holds the Liberty's disable tables to them within 2 % at the reference point. On the tree of
+commit COMMIT_EBUFN they gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Disable from low, Liberty / deck (ps)
+     - Disable from high, Liberty / deck (ps)
+   * - tt_025C_3v30
+     - 351.8 / 351.9
+     - 296.0 / 295.7
+   * - ss_100C_3v00
+     - 398.0 / 398.1
+     - 304.2 / 303.9
+
+Z's capacitance with the driver off is the mean over the two disabled states. With A low the
+n-channel data devices conduct and join Z to the n-channel inner nodes, and with A high the
+p-channel ones do. nesttwig/char/zcap.py calculates it by hand from the extracted netlist and the
+kit's model cards: the junctions of the devices on Z, averaged over the swing, their gate
+overlaps, the wiring that pex reports on Z, and the channel (Cox W L) and inner node of the data
+devices that conduct. A device whose gate sits at a rail conducts only while Z is more than a
+threshold from that rail, so those last two terms count over (VDD - abs(vth0)) / VDD of the swing.
+tests/test_zcap.py holds each state to the characteriser's measurement within 30 %, and requires
+the calculation without the conducting devices' terms to miss by more than that. At tt_025C_3v30
+on the tree of commit COMMIT_EBUFN:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Measured, rise / fall (fF)
+     - Calculated (fF)
+     - Junctions
+     - Overlaps
+     - Channel
+     - Inner nodes
+     - Wiring
+   * - A low
+     - 4.50 / 4.68
+     - 4.76
+     - 0.83
+     - 1.01
+     - 1.47
+     - 0.98
+     - 0.47
+   * - A high
+     - 7.45 / 7.17
+     - 8.48
+     - 0.83
+     - 1.01
+     - 3.85
+     - 2.37
+     - 0.42
+
+Without the conducting devices Z would read 2.3 fF, half of the lower state. The Liberty gives
+5.9 fF at tt_025C_3v30, and tests/test_disable_arcs.py holds it within 30 % of the mean of the
+two calculated states.
+
+Width study
+~~~~~~~~~~~
+
+studies/widths.py, described under ne_buf_4, also ran on this cell, with four groups: the input
+inverters' n-channel (ni) and p-channel (pi) devices, and the stack's n-channel (ns) and p-channel
+(ps) devices. The first drawing had every n-channel device at 0.65 um and reached 4.5 % at tt and
+90 fF. The stack's n-channel width sets the balance at heavy loads and the inverters' n-channel
+width shifts it at light loads, so the two move together. The drawn widths, 0.59 um in the
+inverters and 0.62 um in the stack, hold 2.4 %. A narrower p-channel stack makes the rising edge
+late at every load.
+
+.. include:: widths_ne_ebufn_2.rst
 
 Rules for cells not built yet
 -----------------------------

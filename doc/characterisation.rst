@@ -67,7 +67,8 @@ The disable measure needs its pull. With no pull the output holds its charge for
 microseconds and the measure never fires, which the characteriser reports as an error rather
 than a number. signoff's arcs check simulates enable arcs from the other rail, as we do, but it
 does not simulate disable arcs, so the pull and threshold above are ours alone. The disable
-measure is held to a hand calculation on an ideal-switch buffer in tests/test_char_sim.py.
+measure is held to a hand calculation on an ideal-switch buffer in tests/test_char_sim.py, and
+ne_ebufn_2's disable tables to plain decks with a 50 kOhm resistor in tests/test_disable_arcs.py.
 
 Side states and the grid
 ------------------------
@@ -92,10 +93,23 @@ and the specify blocks read simulated values there. The characteriser also simul
 halfway between each pair of neighbours on both axes and judges the tables' interpolation there
 as signoff judges a table: the delay against the slowest of the swept states, and the
 transition against the range of their transitions, each to within 5 % or 2 ps. It reports the
-worst miss as a share of that bound, and ``make char`` fails where a share passes 100 %. In the
-run of ``make views`` that wrote the committed libraries of the four first cells, the worst
-share was 69 % (ne_inv_1 at ss_100C_3v00, fall transition), so the grid needs no extra points
-yet.
+worst miss as a share of that bound, and ``make char`` fails where a share passes 100 %.
+
+Enable arcs have a grid of their own, with 1.25 ns among the input transitions and 1.5, 2 and
+2.5 fF per unit of drive among the loads. At light loads an enabled output shares charge with the
+stack's inner nodes, and under slow enable edges it starts to move before the edge's midpoint, so
+its delay bends between the common grid's points. For the first drawing of ne_ebufn_2, with
+every n-channel device at 0.65 um, the common grid left the enable rise delay 1.28 times over
+the bound at tt_025C_3v30 (1.25 ns and 3.5 fF), and the extra loads alone 2.0 times. Liberty lets each table carry its own index, so only the enable arcs pay
+for the extra points, about 20 % more runs for ne_ebufn_2.
+
+A miss that stays is listed in signoff/pending as
+``library:char:between:CELL/CORNER/ARC/EDGE/QUANTITY`` with its figures, for example
+``library:char:between:ne_ebufn_2/tt_025C_3v30/TE_B-Z/enable/rise/delay``. ``make char`` prints
+a listed miss as such and goes on, fails on a miss that the list does not hold, and fails on a
+row whose table now holds, so that the list stays true. No row is listed today. In the run of
+``make views`` on commit COMMIT_EBUFN the worst share was 80 % (ne_ebufn_2's enable rise delay at
+tt_025C_3v30).
 
 A study of schematic cells
 --------------------------
@@ -114,9 +128,12 @@ match the slowest of their states.
 
 The study also shows that the enable arcs bend between the grid's light-load points (design
 review row 20). Halfway between points the inverter's enable tables miss signoff's bound in
-four places, by up to 5.3 times (3.8 at tt_025C_3v30), so ``make char`` would fail on such a
-cell today. The multiplexer's tables stay within the bound everywhere. The case stands in
-tests/test_char_sim.py as a listed miss and in signoff/pending.
+four places, by up to 5.3 times (3.8 at tt_025C_3v30) on the common grid. The multiplexer's
+tables stay within the bound everywhere. The enable grid holds ne_ebufn_2, whose enable devices
+sit at the rails, but this inverter, whose enable devices sit on the output, still misses on it
+by up to 2.7 times at tt_025C_3v30 and 3.9 times at ss_100C_3v00, the worst in its rising
+transition near 1.75 fF. The case stands in tests/test_char_sim.py as a listed miss and in
+signoff/pending, because ne_einvp_1 may have the same stack.
 
 Sessions and time step
 ----------------------

@@ -278,7 +278,9 @@ Limits
   fingers wider than 1.42 um, puts its source strap closer than li.3 to its li1 rail, a notch
   that no place of the device mends. The compactor refuses it unless an li1 twig between the
   strap and the rail fills the notch, as in sky130_buf4_x4.sticks. Without one, 0.65 um fingers
-  (NHV_W195_F3) leave the strap 0.13 um above the rail.
+  (NHV_W195_F3) leave the strap 0.13 um above the rail. The twig must cover the whole gap at the
+  suggested places, so ne_buf_4's power points sit lower for its 1.50 um fingers than
+  sky130_buf4_x4's do for 1.70 um, and the refusal names the rule and the strap but not the twig.
 - The gate contacts of a transmission gate need room in the gap between the rows, so a gate whose
   p-channel device is 1.70 um wide can't have its contacts there (sky130_mux2_w170.sticks). The
   starting widths of ne_mux2_1 can't be drawn this way, and sky130_mux2.sticks uses 1.00 um.
@@ -290,6 +292,11 @@ Limits
   for shapes that may merge is made on them too. A suggestion that puts a contact above a
   device's li1 where it should stand beside it can make a feasible cell infeasible, so
   suggestions must show the intended topology.
+- For the same reason a stick file compacts over a range of widths around those it was drawn
+  for. The width study (doc/cells.rst) found ne_buf_4's drawing refused at p-channel fingers of
+  1.40 and 1.30 um, where the drain straps of the two rows no longer merge in the gap, and wider
+  fingers need the twigs of sky130_buf4_x4.sticks. ne_ebufn_2's drawing is refused at p-channel
+  widths from 1.16 to 1.22 um and above 1.68 um.
 - The choice between touching and keeping the rule is made once for each pair. A pair that a
   poly jog brings beside one gate and diagonally near another can be refused although another
   drawing of it might be legal; the second probe met one such cell and did not build it.

@@ -80,9 +80,10 @@ Later work that changes the design gets the same review, and its findings are ad
        (doc/characterisation.rst). signoff's arcs check does not simulate disable arcs, so there
        is no deck of its own to match.
      - tests/test_char_sim.py: a disable run with no pull fails, and enable and disable delays
-       of an ideal-switch buffer match hand calculations. The liberty and arcs items on the TE_B
-       arcs wait for ne_ebufn_2 (step 6); until then a schematic three-state inverter in
-       tests/cases carries the three-state arcs through the characteriser.
+       of an ideal-switch buffer match hand calculations. On ne_ebufn_2, `signoff run
+       signoff/ne.toml` passed the liberty and arcs items with the TE_B arcs at both corners
+       (commit COMMIT_EBUFN), and tests/test_disable_arcs.py holds its disable tables within 2 %
+       of plain decks that release Z against a 50 kOhm resistor.
    * - 7
      - The characterisation budget did not close on two cores.
      - 85 side-state arcs at 49 grid points make 4,165 transients a corner, and parsing the
@@ -258,7 +259,11 @@ Later work that changes the design gets the same review, and its findings are ad
        diagram. Each finger must be a whole number of hundredths from 0.42 um to one template
        column.
      - tests/test_tech_sky130.py: NHV_W041, NHV_W066, NHV_W082_F2, NHV_W132_F2 and
-       NHV_W131_F2 are errors, with the component's place in the file.
+       NHV_W131_F2 are errors, with the component's place in the file. tests/test_fingers.py:
+       every device that Magic extracts from the compacted cells, ne_buf_4's NHV_W260_F4 and
+       PHV_W600_F4 among them, lies between 0.42 um and one column, and the fingers match the
+       stick files' names in count and width. signoff's lvs and pex passed ne_buf_4 (commit
+       COMMIT_EBUFN).
    * - 23
      - An even finger count broke shared diffusion.
      - ne_mux2_1's n-row shares diffusion inverter, gate, gate, inverter. With the gate group in
@@ -270,7 +275,10 @@ Later work that changes the design gets the same review, and its findings are ad
        reaches it, and the checker's ``reach`` refuses a diffusion twig there.
      - tests/cases/sky130_shared_even.sticks, refused at the twig's place by
        tests/test_tech_sky130.py. ne_mux2_1 shares diffusion between each input inverter and its
-       gate with devices of one finger, and passes signoff's drc and lvs.
+       gate with devices of one finger, and passes signoff's drc and lvs. ne_buf_4's devices of
+       four fingers share diffusion with no other device, and ne_ebufn_2 draws each of its
+       two-finger stack devices as two one-finger devices in two series stacks, so no even count
+       meets shared diffusion. Both pass signoff's drc and lvs (commit COMMIT_EBUFN).
    * - 24
      - Pins on column crossings could not be expressed as longest paths.
      - Gate k of ne_mux2_1 sits at 0.72 + 0.78 (k - 1) um, so only the first gate lies near a site

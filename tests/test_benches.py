@@ -124,7 +124,7 @@ def test_inv_1_prints_its_delays_by_output_edge(reference):
     assert figures["a_fall"] == near(fall * liberty.NS, rel=0.02)
 
 
-@pytest.mark.parametrize("cell, related", [("ne_buf_4", "A")])
+@pytest.mark.parametrize("cell, related", [("ne_buf_4", "A"), ("ne_ebufn_2", "A")])
 def test_driver_mismatch_matches_its_liberty(reference, cell, related):
     figures = reference(cell)
     expected = signed(*liberty_delays(cell, related))

@@ -162,6 +162,27 @@ class Scripted(ch.Characteriser):
         return {"delay": delay, "transition": 2 * delay}
 
 
+def test_only_enable_arcs_take_the_enable_grid():
+    buffer = verilog.read(ROOT / "tests/cases/switch_ebuf.v")
+    scripted = Scripted(buffer, lambda case, slew, load: slew + load)
+    scripted.enable_grid = ch.Grid((1.0, 1.5, 2.0, 3.0), (10.0, 15.0, 20.0, 30.0), (2.0, 20.0))
+    entries = {arc.kind: scripted.characterise_arc(arc, between=True) for arc in find_arcs(buffer)}
+    assert entries["three_state_enable"]["loads"] == [10.0, 15.0, 20.0, 30.0]
+    assert entries["three_state_enable"]["slews"] == [1.0, 1.5, 2.0, 3.0]
+    assert len(entries["three_state_enable"]["tables"]["cell_rise"]) == 4
+    for kind in ("combinational", "three_state_disable"):
+        assert entries[kind]["loads"] == [10.0, 20.0, 30.0]
+    # a plane is interpolated exactly, on either grid
+    assert entries["three_state_enable"]["between"]["rise"]["delay"]["share_of_allowed"] == 0
+
+
+def test_enable_grid_has_the_common_points_and_more():
+    assert set(ch.SLEWS) < set(ch.ENABLE_SLEWS) and set(ch.LOADS) < set(ch.ENABLE_LOADS)
+    grid = ch.Grid.for_cell("ne_ebufn_2", slews=ch.ENABLE_SLEWS, loads=ch.ENABLE_LOADS)
+    assert grid.reference == ch.Grid.for_cell("ne_ebufn_2").reference
+    assert grid.reference[1] in grid.loads and grid.reference[0] in grid.slews
+
+
 @pytest.mark.parametrize("slow_first", [True, False])
 def test_table_takes_the_slowest_side_state(tmp_path, slow_first):
     mux = model(tmp_path, "S ? A1 : A0")
@@ -287,6 +308,36 @@ def test_datasheet_figures_are_liberty_at_the_reference_point():
     assert float(cells[2]) == pytest.approx(rise, abs=0.06)
     assert float(cells[3]) == pytest.approx(fall, abs=0.06)
     assert float(cells[4]) == pytest.approx(datasheet.mismatch(rise, fall), abs=0.06)
+
+
+def three_state_library(tmp_path, kinds):
+    tables = {"three_state_enable": (1.0, 2.0), "three_state_disable": (3.0, 4.0)}
+    timings = "".join(
+        f'   timing () {{\n    related_pin : "TE_B" ;\n    timing_type : {kind} ;\n'
+        + "".join(f'    cell_{edge} ("t") {{\n     index_1 ("0.1, 0.3") ;\n     index_2 ("0.01, 0.03") ;\n'
+                  f'     values ("{value}, {value}", "{value}, {value}") ;\n    }}\n'
+                  for edge, value in zip(("rise", "fall"), tables[kind]))
+        + "   }\n" for kind in kinds)
+    path = tmp_path / "switch.lib"
+    path.write_text(f'library ("x") {{\n cell ("c") {{\n  pin ("Z") {{\n{timings}  }}\n }}\n}}\n')
+    return liberty.read(path).first("cell", "c")
+
+
+def test_datasheet_three_state_rows_keep_their_edges(tmp_path):
+    group = three_state_library(tmp_path, ("three_state_disable", "three_state_enable"))
+    assert datasheet.three_state_rows(group, (0.2, 0.02)) == [("TE_B to Z", 1000.0, 2000.0, 3000.0, 4000.0)]
+
+
+def test_datasheet_three_state_rows_need_both_arcs(tmp_path):
+    group = three_state_library(tmp_path, ("three_state_enable",))
+    with pytest.raises(datasheet.DatasheetError, match="not an enable and a disable arc"):
+        datasheet.three_state_rows(group, (0.2, 0.02))
+
+
+def test_committed_datasheet_gives_the_enable_arcs():
+    text = (ROOT / "doc/datasheets/ne_ebufn_2.md").read_text()
+    assert "| Z | three-state output |" in text
+    assert "## Enable and disable at the reference point" in text and "| TE_B to Z | tt_025C_3v30 |" in text
 
 
 def test_footprint_goal_is_read_from_the_locked_limits():

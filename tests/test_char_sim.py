@@ -251,11 +251,12 @@ def test_leakage_of_each_three_state_state(tmp_path):
         assert watts[when] < 1e-3 * watts["A&TE"]
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the enable arc bends between the light-load points of the grid "
-                   "(signoff/pending library:char:enable_between_points)")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the enable arc bends between the light-load points of the "
+                   "enable grid (signoff/pending library:char:enable_between_points)")
 def test_enable_arc_between_grid_points(tmp_path):
     # At 1 to 3 fF the enabled output first shares charge with the node inside the stack and
-    # then pulls up, so its transition falls and rises again with load.
+    # then pulls up, so its transition falls and rises again with load. The enable grid's extra
+    # points, which hold ne_ebufn_2's tables, leave this stack at 2.7 times the bound.
     logic = verilog.read(CASES / "ne_tinv_schematic.v")
     characteriser = ch.Characteriser(logic, CASES / "ne_tinv_schematic.spice", TT, tmp_path)
     arc = next(arc for arc in ch.find_arcs(logic) if arc.kind == "three_state_enable")

@@ -51,6 +51,9 @@ WIDTHS["ne_mux2_1"] = 16 * t.SITE
 BUFFER = ROOT / "cells" / "ne_buf_4" / "ne_buf_4.sticks"
 FEASIBLE["ne_buf_4"] = (BUFFER, ())
 WIDTHS["ne_buf_4"] = 13 * t.SITE
+THREE_STATE = ROOT / "cells" / "ne_ebufn_2" / "ne_ebufn_2.sticks"
+FEASIBLE["ne_ebufn_2"] = (THREE_STATE, ())
+WIDTHS["ne_ebufn_2"] = 14 * t.SITE
 
 SUPPLIES = "CONNECTOR (power): VPWR 0,814, VPB 0,814; CONNECTOR (ground): VGND 0,0, VNB 0,0;"
 

@@ -59,12 +59,21 @@ def access_tracks(shapes, obstructions):
     return tracks
 
 
-@pytest.mark.parametrize("name", ["ne_inv_1", "ne_mux2_1", "ne_buf_4"])
+def blocking(pins, pin, obstructions):
+    """What stands in a pin's way: the obstructions and the met1 of every other pin."""
+    met1 = list(obstructions.get("met1", []))
+    for other, shapes in pins.items():
+        if other != pin:
+            met1 += shapes.get("met1", [])
+    return obstructions | {"met1": met1}
+
+
+@pytest.mark.parametrize("name", ["ne_inv_1", "ne_mux2_1", "ne_buf_4", "ne_ebufn_2"])
 def test_every_signal_pin_has_two_tracks(name):
     pins, obstructions = read_lef((ROOT / "lef" / f"{name}.lef").read_text())
     assert pins
     for pin, shapes in pins.items():
-        assert len(access_tracks(shapes, obstructions)) >= 2, pin
+        assert len(access_tracks(shapes, blocking(pins, pin, obstructions))) >= 2, pin
 
 
 BAR = """PIN A
@@ -98,6 +107,21 @@ def test_obstruction_just_clear_of_and_just_within_met1_2(bottom, reached):
     text = BAR + f"      RECT 0.000 {bottom / 1000:.3f} 1.440 {(bottom + 140) / 1000:.3f} ;\nEND\n"
     pins, obstructions = read_lef(text)
     assert (1295 in access_tracks(pins["A"], obstructions)) == reached
+
+
+def test_another_pins_met1_blocks():
+    other = """PIN B
+  USE SIGNAL ;
+  PORT
+    LAYER met1 ;
+      RECT 0.000 1.225 1.440 1.365 ;
+  END
+END B
+"""
+    pins, obstructions = read_lef(BAR.replace("PIN VPWR", other + "PIN VPWR") + "END\n")
+    assert access_tracks(pins["A"], obstructions) == [1295, 1665]
+    assert access_tracks(pins["A"], blocking(pins, "A", obstructions)) == [1665]
+    assert 1295 in access_tracks(pins["B"], blocking(pins, "B", obstructions))
 
 
 def test_pins_own_met1_reaches_a_track():

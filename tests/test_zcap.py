@@ -270,3 +270,32 @@ def test_both_data_devices_off(tmp_path):
     measured, parts = found[0]
     assert parts.conducting == [] and parts.channel == 0.0 and parts.inner == 0.0
     assert worst_error(measured, parts.total) <= 0.1, (measured, vars(parts))
+
+
+# the drawn cell
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    netlist = ROOT / "build" / "extracted" / "ne_ebufn_2.spice"
+    if not netlist.is_file():
+        pytest.fail(f"no extracted netlist of ne_ebufn_2 at {netlist}; `make` writes it")
+    return disabled_capacitance(netlist, ROOT / "cells" / "ne_ebufn_2" / "ne_ebufn_2.v", tmp_path_factory.mktemp("ne_ebufn_2"))
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_drawn_cell_within_30_percent(drawn, level):
+    measured, parts = drawn[level]
+    assert parts.wiring > 0
+    assert worst_error(measured, parts.total) <= SHARE, (measured, vars(parts))
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_drawn_cell_without_the_conducting_device_lies_outside_30_percent(drawn, level):
+    measured, parts = drawn[level]
+    dropped = parts.total - parts.channel - parts.inner
+    assert min(abs(dropped - measured[edge]) / measured[edge] for edge in ("rise", "fall")) > SHARE
+
+
+def test_drawn_cell_conducting_data_device_follows_a(drawn):
+    assert [len(drawn[level][1].conducting) for level in (0, 1)] == [2, 2]
+    assert all(name.lower().startswith("x") for level in (0, 1) for name in drawn[level][1].conducting)

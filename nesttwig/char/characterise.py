@@ -23,6 +23,7 @@ NS, FF = 1e-9, 1e-15
 # index grid: 20-80 % input transition, and load per unit of drive
 SLEWS = (0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1.0, 1.5)
 LOADS = (1.0, 3.0, 5.0, 10.0, 15.0, 25.0, 45.0, 80.0)
+ENABLE_SLEWS = (0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1.0, 1.25, 1.5)
 ENABLE_LOADS = (1.0, 1.5, 2.0, 2.5, 3.0, 5.0, 10.0, 15.0, 25.0, 45.0, 80.0)
 REFERENCE_SLEW = 0.2
 REFERENCE_LOAD = 15.0
@@ -103,7 +104,7 @@ class Characteriser:
         self.logic, self.corner = logic, corner
         self.vdd = corner.vdd
         self.grid = grid or Grid.for_cell(logic.name)
-        self.enable_grid = enable_grid or grid or Grid.for_cell(logic.name, loads=ENABLE_LOADS)
+        self.enable_grid = enable_grid or grid or Grid.for_cell(logic.name, slews=ENABLE_SLEWS, loads=ENABLE_LOADS)
         self.bench = Bench(logic.name, netlist, corner, logic.inputs, [output.name for output in logic.outputs])
         self.folder = folder
         self.step_cap = step_cap
@@ -162,8 +163,9 @@ class Characteriser:
     # arcs
 
     def grid_of(self, arc):
-        """An enable arc's output shares charge with the stack's inner node at light loads, where
-        its delay and transition bend between the common grid's points, so it has more of them."""
+        """An enable arc's output shares charge with the stack's inner nodes at light loads, and
+        with slow enable edges it starts to move before the edge's midpoint, so its delay bends
+        between the common grid's points there. It has more points at both."""
         return self.enable_grid if arc.kind == "three_state_enable" else self.grid
 
     def characterise_arc(self, arc, between=False):

@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 from . import liberty
-from .characterise import REFERENCE_LOAD, REFERENCE_SLEW, drive_of
+from .characterise import DISABLE_PULL_OHMS, DISABLE_THRESHOLD, REFERENCE_LOAD, REFERENCE_SLEW, drive_of
 from .spice import kit_path
 from .verilog import liberty_text
 
@@ -88,6 +88,24 @@ def timing_rows(cell_group, point):
     return rows
 
 
+def three_state_rows(cell_group, point):
+    """[(arc, enable to high, enable to low, disable from low, disable from high)] in ps, by related pin."""
+    rows = []
+    for pin in cell_group.all("pin"):
+        by_related = {}
+        for timing in pin.all("timing"):
+            kind = timing.get("timing_type", "combinational")
+            if kind in ("three_state_enable", "three_state_disable"):
+                by_related.setdefault(timing.get("related_pin"), {})[kind] = timing
+        for related, kinds in by_related.items():
+            if len(kinds) != 2:
+                raise DatasheetError(f"{cell_group.name} {related} to {pin.name} has {sorted(kinds)}, not an enable and a disable arc")
+            values = [1000 * kinds[kind].first(name).at(*point) for kind in ("three_state_enable", "three_state_disable")
+                      for name in ("cell_rise", "cell_fall")]
+            rows.append((f"{related} to {pin.name}", *values))
+    return rows
+
+
 def mismatch(rise, fall):
     return 100 * abs(rise - fall) / ((rise + fall) / 2)
 
@@ -123,7 +141,8 @@ def write(path, logic, corners, libraries, area, generator, limits=None):
             for corner in names:
                 group = groups[corner].first("pin", pin)
                 cells.append(f"{1000 * float(group.get('capacitance')):.3g}" if group.get("capacitance") else "")
-            direction = "input" if pin in logic.inputs else "output"
+            direction = "input" if pin in logic.inputs else (
+                "three-state output" if logic.output(pin).three_state is not None else "output")
             lines.append(f"| {pin} | {direction} | " + " | ".join(cells) + " |")
         lines.append("")
 
@@ -138,6 +157,20 @@ def write(path, logic, corners, libraries, area, generator, limits=None):
                              f"{fall_slew:.1f} | {'' if energy is None else f'{energy:.2f}'} |")
         lines += ["", "Energy is the internal energy from the supplies, the mean of a rising and a falling output, "
                   "less leakage and less the load's C V^2 where the supply charges it.", ""]
+
+    switched = {corner: three_state_rows(groups[corner], point) for corner in names}
+    if any(switched.values()):
+        lines += ["## Enable and disable at the reference point", "",
+                  f"An enable delay runs from the enable pin at half swing to {pin_names(switched)} at half swing, with the "
+                  "output held at the other rail until the edge. A disable delay runs to the output moving "
+                  f"{100 * DISABLE_THRESHOLD:g} % of the swing, from its level at the enable pin's half swing, against a pull of "
+                  f"{DISABLE_PULL_OHMS / 1e3:g} kOhm to the other rail.", "",
+                  "| Arc | Corner | Enable to high (ps) | Enable to low (ps) | Disable from low (ps) | Disable from high (ps) |",
+                  "|---|---|---|---|---|---|"]
+        for corner in names:
+            for arc, *values in switched[corner]:
+                lines.append(f"| {arc} | {corner} | " + " | ".join(f"{value:.1f}" for value in values) + " |")
+        lines.append("")
 
     if any(groups[corner].get("cell_leakage_power") for corner in names):
         lines += ["## Leakage", "", "| State | " + " | ".join(f"{corner} (pW)" for corner in names) + " |", "|---|" + "---|" * len(names)]
@@ -154,6 +187,10 @@ def write(path, logic, corners, libraries, area, generator, limits=None):
     lines += kit_section(name, point)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines).rstrip("\n") + "\n")
+
+
+def pin_names(rows):
+    return ", ".join(sorted({arc.split(" to ")[1] for found in rows.values() for arc, *_ in found}))
 
 
 def kit_section(name, point):

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[2]
 
 # MACROs, drawn by generators, and CELLs, compacted from their stick files
 GENERATORS = {name: f"cells/{name}/{name}.py" for name in ("ne_tapvpwrvgnd_1", "ne_fill_1", "ne_conb_1")}
-COMPACTED = ("ne_inv_1", "ne_mux2_1", "ne_buf_4")
+COMPACTED = ("ne_inv_1", "ne_mux2_1", "ne_buf_4", "ne_ebufn_2")
 CELLS = (*GENERATORS, *COMPACTED)
 
 TAP_CELLS = {"ne_tapvpwrvgnd_1"}

@@ -10,6 +10,7 @@ is drawn on one template, 4.07 um tall on a 0.48 um site (doc/template.rst).
 | ne_inv_1 | Y = !A | 3 | compacted from its stick diagram, characterised |
 | ne_mux2_1 | X = S ? A1 : A0 | 16 | compacted from its stick diagram (two mirrored instances of one data path), characterised |
 | ne_buf_4 | X = A | 13 | compacted from its stick diagram (output stage of four fingers), characterised |
+| ne_ebufn_2 | Z = A while TE_B is low, else high impedance | 14 | compacted from its stick diagram (two stacks of enable and data devices), characterised |
 | ne_conb_1 | HI = 1, LO = 0 | 5 | MACRO, drawn by a generator, characterised |
 | ne_tapvpwrvgnd_1 | n-well to VPWR, substrate to VGND | 2 | MACRO, drawn by a generator |
 | ne_fill_1 | fill | 1 | MACRO, drawn by a generator |
