@@ -186,7 +186,7 @@ tracks.
 
 The widths come from the width study below. The p-channel fingers are 1.50 um, narrower than the
 column, because at 1.70 um the output's falling edge comes late against its rising edge. The
-specification row as `signoff run signoff/ne.toml` printed it on commit 2559035, from
+specification row as `signoff run signoff/ne.toml` printed it on the tree of commit f16fd86, from
 benches/buf_4.sp at 200 ps on its own extraction:
 
 .. list-table::
@@ -255,7 +255,7 @@ The cell is 14 sites (6.72 um) against the 9-site footprint goal. A schematic es
 sites possible only with stack p-channel devices of 1.48 um or less.
 
 The specification row as `signoff run signoff/ne.toml` printed it on the tree of commit
-COMMIT_EBUFN, from benches/ebufn_2.sp at 200 ps on its own extraction:
+f16fd86, from benches/ebufn_2.sp at 200 ps on its own extraction:
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +289,7 @@ between points. signoff's liberty and arcs checks passed the TE_B arcs at both c
 check does not simulate disable arcs, so tests/test_disable_arcs.py runs two plain decks
 (tests/cases/ebufn_2_disable_rise.sp and _fall.sp) that release Z against a 50 kOhm resistor, and
 holds the Liberty's disable tables to them within 2 % at the reference point. On the tree of
-commit COMMIT_EBUFN they gave:
+commit f16fd86 they gave:
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +313,7 @@ devices that conduct. A device whose gate sits at a rail conducts only while Z i
 threshold from that rail, so those last two terms count over (VDD - abs(vth0)) / VDD of the swing.
 tests/test_zcap.py holds each state to the characteriser's measurement within 30 %, and requires
 the calculation without the conducting devices' terms to miss by more than that. At tt_025C_3v30
-on the tree of commit COMMIT_EBUFN:
+on the tree of commit f16fd86:
 
 .. list-table::
    :header-rows: 1
@@ -327,23 +327,24 @@ on the tree of commit COMMIT_EBUFN:
      - Inner nodes
      - Wiring
    * - A low
-     - 4.50 / 4.68
-     - 4.76
-     - 0.83
-     - 1.01
-     - 1.47
-     - 0.98
+     - 4.39 / 4.56
+     - 4.63
+     - 0.82
+     - 0.99
+     - 1.40
+     - 0.94
      - 0.47
    * - A high
-     - 7.45 / 7.17
-     - 8.48
-     - 0.83
-     - 1.01
-     - 3.85
+     - 7.43 / 7.14
+     - 8.46
+     - 0.82
+     - 0.99
+     - 3.84
      - 2.37
      - 0.42
 
-Without the conducting devices Z would read 2.3 fF, half of the lower state. The Liberty gives
+The data devices conduct over 0.76 (n-channel) and 0.78 (p-channel) of the swing. Without
+them Z would read 2.3 fF, about half of the lower state. The Liberty gives
 5.9 fF at tt_025C_3v30, and tests/test_disable_arcs.py holds it within 30 % of the mean of the
 two calculated states.
 
@@ -355,8 +356,8 @@ inverters' n-channel (ni) and p-channel (pi) devices, and the stack's n-channel 
 (ps) devices. The first drawing had every n-channel device at 0.65 um and reached 4.5 % at tt and
 90 fF. The stack's n-channel width sets the balance at heavy loads and the inverters' n-channel
 width shifts it at light loads, so the two move together. The drawn widths, 0.59 um in the
-inverters and 0.62 um in the stack, hold 2.4 %. A narrower p-channel stack makes the rising edge
-late at every load.
+inverters and 0.62 um in the stack, hold 2.4 %. A narrower p-channel stack moves every point
+towards a late rising edge.
 
 .. include:: widths_ne_ebufn_2.rst
 

@@ -108,7 +108,7 @@ A miss that stays is listed in signoff/pending as
 ``library:char:between:ne_ebufn_2/tt_025C_3v30/TE_B-Z/enable/rise/delay``. ``make char`` prints
 a listed miss as such and goes on, fails on a miss that the list does not hold, and fails on a
 row whose table now holds, so that the list stays true. No row is listed today. In the run of
-``make views`` on commit COMMIT_EBUFN the worst share was 80 % (ne_ebufn_2's enable rise delay at
+``make views`` on commit f16fd86 the worst share was 80 % (ne_ebufn_2's enable rise delay at
 tt_025C_3v30).
 
 A study of schematic cells

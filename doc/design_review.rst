@@ -82,7 +82,7 @@ Later work that changes the design gets the same review, and its findings are ad
      - tests/test_char_sim.py: a disable run with no pull fails, and enable and disable delays
        of an ideal-switch buffer match hand calculations. On ne_ebufn_2, `signoff run
        signoff/ne.toml` passed the liberty and arcs items with the TE_B arcs at both corners
-       (commit COMMIT_EBUFN), and tests/test_disable_arcs.py holds its disable tables within 2 %
+       (commit f16fd86), and tests/test_disable_arcs.py holds its disable tables within 2 %
        of plain decks that release Z against a 50 kOhm resistor.
    * - 7
      - The characterisation budget did not close on two cores.
@@ -263,7 +263,7 @@ Later work that changes the design gets the same review, and its findings are ad
        every device that Magic extracts from the compacted cells, ne_buf_4's NHV_W260_F4 and
        PHV_W600_F4 among them, lies between 0.42 um and one column, and the fingers match the
        stick files' names in count and width. signoff's lvs and pex passed ne_buf_4 (commit
-       COMMIT_EBUFN).
+       f16fd86).
    * - 23
      - An even finger count broke shared diffusion.
      - ne_mux2_1's n-row shares diffusion inverter, gate, gate, inverter. With the gate group in
@@ -278,7 +278,7 @@ Later work that changes the design gets the same review, and its findings are ad
        gate with devices of one finger, and passes signoff's drc and lvs. ne_buf_4's devices of
        four fingers share diffusion with no other device, and ne_ebufn_2 draws each of its
        two-finger stack devices as two one-finger devices in two series stacks, so no even count
-       meets shared diffusion. Both pass signoff's drc and lvs (commit COMMIT_EBUFN).
+       meets shared diffusion. Both pass signoff's drc and lvs (commit f16fd86).
    * - 24
      - Pins on column crossings could not be expressed as longest paths.
      - Gate k of ne_mux2_1 sits at 0.72 + 0.78 (k - 1) um, so only the first gate lies near a site
