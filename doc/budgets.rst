@@ -3,7 +3,7 @@ Budgets
 
 CI must end within 60 minutes on a machine of two cores. .ci/run prints the wall time of each
 step, and this table holds the figures of one run on two cores. The run was `bash .ci/run` on a
-clean clone of commit 0e0b8d9, under `taskset -c 0,1` with an empty HOME, on 2026-12-20 (AMD
+clean clone of commit 1b4738e, under `taskset -c 0,1` with an empty HOME, on 2026-12-20 (AMD
 EPYC, two of its cores).
 
 .. list-table::
@@ -13,28 +13,28 @@ EPYC, two of its cores).
      - Measured on 2 cores
      - Planned for 2 cores
    * - install Python packages (make setup)
-     - 14 s
+     - 18 s
      - 2 min
-   * - build 5 cells (compactor or generator, Magic, the stream step and the layout check)
-     - 1 s
+   * - build 7 cells (compactor or generator, Magic, the stream step and the layout check)
+     - 3 s
      - 2 min for 11 cells
-   * - extract 5 cells (signoff extract)
-     - 2 s
+   * - extract 7 cells (signoff extract)
+     - 3 s
      - 2 min for 11 cells
-   * - characterise 5 cells at 2 corners, 2 workers
-     - 80 s
+   * - characterise 7 cells at 2 corners, 2 workers
+     - 189 s
      - 10 min
    * - pytest, after the build
-     - 43 s
+     - 87 s
      - 2 min
    * - synthesise, place and route the block
      - not built yet
      - 6 min
    * - signoff run
-     - 14 s
+     - 26 s
      - 25 min
    * - total
-     - 154 s
+     - 326 s
      - about 50 min
 
 ne_mux2_1 is the first cell whose characterisation is long. The run of
@@ -60,7 +60,31 @@ of an AMD EPYC, gave:
 Each corner is one ngspice session over the arcs of A0, A1 and S to X with their side states,
 so two workers run the two corners at once.
 
+In the CI run above the sessions took, for each corner (tt_025C_3v30, ss_100C_3v00):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Runs
+     - Seconds
+   * - ne_inv_1
+     - 228, 228
+     - 7.9, 6.8
+   * - ne_mux2_1
+     - 1164, 948
+     - 95.2, 76.1
+   * - ne_buf_4
+     - 228, 228
+     - 13.2, 14.7
+   * - ne_ebufn_2
+     - 822, 822
+     - 75.5, 76.2
+
+ne_ebufn_2's runs include its enable arcs on their own grid of 9 by 11 points, against 8 by 8 for
+the other arcs (Characterisation, Side states and the grid).
+
 The rows that are not built yet keep the plan's estimates. Each ngspice session loads only its
 corner's section of the kit's models, and Characterisation time gives the start of a session
 both ways (about 6.5 s and 0.2 s) and the time of each cell at 1 and 2 workers. signoff run is
-short because its benches are two and no block is routed yet.
+short because its benches are four and no block is routed yet.

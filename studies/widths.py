@@ -21,17 +21,15 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from nesttwig.char import bench
+from nesttwig.char.spice import read_corners
+from nesttwig.layout import build, compact, magread
+from nesttwig.sticks import read, read_file, write
+from nesttwig.sticks.model import ComponentGroup
+from nesttwig.tech import template as t
+from nesttwig.tech.sky130 import SKY130
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from nesttwig.char import bench  # noqa: E402
-from nesttwig.char.spice import read_corners  # noqa: E402
-from nesttwig.layout import build, compact, magread  # noqa: E402
-from nesttwig.sticks import read, read_file, write  # noqa: E402
-from nesttwig.sticks.model import ComponentGroup  # noqa: E402
-from nesttwig.tech import template as t  # noqa: E402
-from nesttwig.tech.sky130 import SKY130  # noqa: E402
-
 FOLDER = ROOT / "build/study/widths"
 SLEW = 200e-12
 FF = 1e-15

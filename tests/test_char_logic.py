@@ -334,6 +334,18 @@ def test_datasheet_three_state_rows_need_both_arcs(tmp_path):
         datasheet.three_state_rows(group, (0.2, 0.02))
 
 
+def test_committed_three_state_views():
+    lef = (ROOT / "lef/ne_ebufn_2.lef").read_text()
+    assert re.search(r"PIN Z\s+DIRECTION OUTPUT TRISTATE ;", lef)
+    assert re.search(r"PIN A\s+DIRECTION INPUT ;", lef)
+    pin = liberty.read(ROOT / "lib/ne_tt_025C_3v30.lib").first("cell", "ne_ebufn_2").first("pin", "Z")
+    assert (pin.get("three_state"), pin.get("function")) == ("TE_B", "A")
+    model = (ROOT / "verilog/ne_ebufn_2.v").read_text()
+    assert "bufif0 (Z, A, TE_B);" in model
+    [delays] = re.findall(r"\(TE_B => Z\) = \(([^)]*)\);", model)
+    assert len(delays.split(",")) == 6
+
+
 def test_committed_datasheet_gives_the_enable_arcs():
     text = (ROOT / "doc/datasheets/ne_ebufn_2.md").read_text()
     assert "| Z | three-state output |" in text

@@ -247,15 +247,20 @@ def test_conducting_data_device_follows_a():
     assert found == {0: ["xndata1", "xndata2"], 1: ["xpdata1", "xpdata2"]}
 
 
+# the schematic case and the drawn cell
+
+@pytest.mark.parametrize("case", ["schematic", "drawn"])
 @pytest.mark.parametrize("level", [0, 1])
-def test_schematic_within_30_percent(schematic, level):
-    measured, parts = schematic[level]
+def test_within_30_percent(request, case, level):
+    measured, parts = request.getfixturevalue(case)[level]
+    assert parts.wiring > 0
     assert worst_error(measured, parts.total) <= SHARE, (measured, vars(parts))
 
 
+@pytest.mark.parametrize("case", ["schematic", "drawn"])
 @pytest.mark.parametrize("level", [0, 1])
-def test_without_the_conducting_device_lies_outside_30_percent(schematic, level):
-    measured, parts = schematic[level]
+def test_without_the_conducting_device_lies_outside_30_percent(request, case, level):
+    measured, parts = request.getfixturevalue(case)[level]
     dropped = parts.total - parts.channel - parts.inner
     assert min(abs(dropped - measured[edge]) / measured[edge] for edge in ("rise", "fall")) > SHARE
 
@@ -272,28 +277,12 @@ def test_both_data_devices_off(tmp_path):
     assert worst_error(measured, parts.total) <= 0.1, (measured, vars(parts))
 
 
-# the drawn cell
-
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     netlist = ROOT / "build" / "extracted" / "ne_ebufn_2.spice"
     if not netlist.is_file():
         pytest.fail(f"no extracted netlist of ne_ebufn_2 at {netlist}; `make` writes it")
     return disabled_capacitance(netlist, ROOT / "cells" / "ne_ebufn_2" / "ne_ebufn_2.v", tmp_path_factory.mktemp("ne_ebufn_2"))
-
-
-@pytest.mark.parametrize("level", [0, 1])
-def test_drawn_cell_within_30_percent(drawn, level):
-    measured, parts = drawn[level]
-    assert parts.wiring > 0
-    assert worst_error(measured, parts.total) <= SHARE, (measured, vars(parts))
-
-
-@pytest.mark.parametrize("level", [0, 1])
-def test_drawn_cell_without_the_conducting_device_lies_outside_30_percent(drawn, level):
-    measured, parts = drawn[level]
-    dropped = parts.total - parts.channel - parts.inner
-    assert min(abs(dropped - measured[edge]) / measured[edge] for edge in ("rise", "fall")) > SHARE
 
 
 def test_drawn_cell_conducting_data_device_follows_a(drawn):
