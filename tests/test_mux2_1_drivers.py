@@ -1,6 +1,5 @@
 """The ne_mux2_1 driver study: its runs on the extracted cell and on two schematics, and its judging."""
 
-import importlib.util
 import subprocess
 import sys
 
@@ -8,21 +7,13 @@ import numpy as np
 import pytest
 
 from nesttwig.char.measure import Waves
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, load_study
 
 PS, FF = 1e-12, 1e-15
 VDD = 3.3
 
 
-def load_study():
-    spec = importlib.util.spec_from_file_location("mux2_1_drivers", ROOT / "studies/mux2_1_drivers.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = module
-    spec.loader.exec_module(module)
-    return module
-
-
-drivers = load_study()
+drivers = load_study("mux2_1_drivers")
 StudyError = drivers.StudyError
 
 

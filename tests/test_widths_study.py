@@ -1,20 +1,13 @@
 """The width study's copies of a stick file and a CDL, its table, and one candidate built and benched."""
 
-import importlib.util
-import sys
-
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, load_study
 
 
 @pytest.fixture(scope="module")
 def widths():
-    spec = importlib.util.spec_from_file_location("widths", ROOT / "studies/widths.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = module
-    spec.loader.exec_module(module)
-    return module
+    return load_study("widths")
 
 
 @pytest.fixture
