@@ -230,10 +230,14 @@ Later work that changes the design gets the same review, and its findings are ad
        signoff's bound (5 % or 2 ps) by up to 3.8 times (5.3 times at ss_100C_3v00), and an
        extra point at 2 fF still leaves misses of 3.3 times.
      - Medium
-     - None yet. ``make char`` fails on such a miss, so the three-state cells will need denser
-       load points there when they are built.
-     - tests/test_char_sim.py holds the case as a listed miss, and signoff/pending lists it as
-       library:char:enable_between_points.
+     - Enable arcs have a grid of their own, with more points at light loads and slow edges, on
+       which ne_ebufn_2's tables hold. A miss that stays is listed in signoff/pending under its
+       table's key, which ``make char`` reports without failing, while it still fails on an
+       unlisted miss and on a listed row that now holds.
+     - ``make char`` in CI on ne_ebufn_2 (worst share 80 % on commit f16fd86), and
+       tests/test_char_logic.py for the listed, unlisted and stale rows. tests/test_char_sim.py
+       holds this inverter as a listed miss, 2.7 times the bound at tt_025C_3v30 on the enable
+       grid, and signoff/pending lists it as library:char:enable_between_points.
    * - 21
      - Gate contacts sat inside PSDM (licon.9).
      - ne_inv_1 as built: the poly contact's cut lies at y = 1.415 to 1.585 um, and the
@@ -306,6 +310,39 @@ Later work that changes the design gets the same review, and its findings are ad
      - tests/test_compact.py: the insets of every case and cell, an inset at 0.53 um kept and one
        at 0.535 um moved out. studies/compactor_cases.sh passed abutment on 33 cells on commit
        01246ca.
+   * - 26
+     - The hand calculation of a disabled output counted the conducting data device over the
+       whole swing.
+     - The drive-2 schematic of tests/cases with A high: the p-channel data devices join Z to
+       their inner nodes, and Cox W L with those nodes over the whole swing gave 9.97 fF against
+       7.27 and 7.03 fF from ngspice, 37 to 42 % over. With the data devices held off the other
+       terms lay within 3 %.
+     - Medium
+     - A device whose gate sits at a rail conducts only while Z is more than a threshold from
+       that rail, so its channel and the nets behind it count over (VDD - abs(vth0)) / VDD of
+       the swing, taken from the device's model card.
+     - tests/test_zcap.py: both disabled states of the schematic and of the extracted ne_ebufn_2
+       within 30 %, the calculation without the conducting devices outside 30 %, and the share
+       against the kit's vth0 by hand.
+   * - 27
+     - A stick file compacts only over a range of widths.
+     - ne_buf_4 as drawn, with its p-channel fingers moved from 1.50 to 1.40 um: the drain straps
+       of the two rows no longer merge in the gap and stand 0.07 um closer than li.3, a cycle
+       that the compactor reports. At 1.70 um the notch twig no longer covers its gap.
+       ne_ebufn_2 is refused from 1.16 to 1.22 um and above 1.68 um in the p-channel row.
+     - Medium
+     - None yet in the compactor, which chooses touching or spacing from the suggested places.
+       The width study carries edits of the stick text for the candidates that need them and
+       reports the others as refused, and the sizing loop's bounds must keep to the ranges.
+     - tests/test_widths_study.py and the width tables of doc/cells.rst; signoff/pending lists
+       library:compactor:width_range.
+   * - 28
+     - The pin access test did not count another pin's met1.
+     - ne_ebufn_2: TE_B's met1 crosses Z's li1 bar, and the test, which took only OBS met1 as an
+       obstruction, credited Z with seven free tracks where five are.
+     - Low
+     - Each pin's obstructions are the OBS met1 and the met1 of every other pin.
+     - tests/test_pin_access.py, with a case where another pin's met1 takes one of two tracks.
 
 Rows 1 to 10 come from the review of the architecture, before any part was built, and rows 11
 to 15 from building the template and its first four cells. Rows 16 and 17 come from a second
@@ -318,4 +355,5 @@ on the schematic cells of tests/cases with the Liberty that the characteriser wr
 case of row 21 was measured with nesttwig/layout/manual.py on ne_inv_1 built before the fix, which
 gave one poly contact overlapping PSDM. Row 24 is the pin finding of the second reading, which
 had no row here until ne_mux2_1 was built, and row 25 comes from the compactor's case study
-while the nested cells were added.
+while the nested cells were added. Rows 26 to 28 come from building ne_buf_4 and ne_ebufn_2 and
+their width studies.
