@@ -328,7 +328,8 @@ Later work that changes the design gets the same review, and its findings are ad
      - A stick file compacts only over a range of widths.
      - ne_buf_4 as drawn, with its p-channel fingers moved from 1.50 to 1.40 um: the drain straps
        of the two rows no longer merge in the gap and stand 0.07 um closer than li.3, a cycle
-       that the compactor reports. At 1.70 um the notch twig no longer covers its gap.
+       that the compactor reports. At 1.60 and 1.70 um the poly that joins the rows' gates
+       leaves a notch under poly.2, and the drawing of sky130_buf4_x4.sticks is needed.
        ne_ebufn_2 is refused from 1.16 to 1.22 um and above 1.68 um in the p-channel row.
      - Medium
      - None yet in the compactor, which chooses touching or spacing from the suggested places.
