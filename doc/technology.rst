@@ -55,7 +55,8 @@ alternate source and drain from the left. A device of two or more fingers also j
 with a poly bar above the diffusion, its source columns with an li1 strap below, and its drain
 columns with an li1 strap above, each strap li.3 clear of the other terminal's covers.
 
-The component's origin is the centre of the device. Connector places in nm, for L = 0.50 um:
+The component's origin is the centre of the device. Connector places in nm, for L = 0.50 um
+(each count follows the pattern of the first columns and gates, and ne_buf_4 uses four):
 
 .. list-table::
    :header-rows: 1
@@ -80,6 +81,11 @@ The component's origin is the centre of the device. Connector places in nm, for 
      - (-1170, 0), diffusion or li1
      - (1170, 0), diffusion or li1
      - (-780, 0), poly
+   * - 4
+     - S D S D S
+     - (-1560, 0), diffusion or li1
+     - (-780, 0), li1 only
+     - (-1170, 0), poly
 
 So with an even count both ends of the diffusion carry the source, and the drain can only be
 reached in li1. The source connector stands at the left end, and ``every_place`` gives the right
