@@ -6,14 +6,12 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, near
+from conftest import ROOT, extracted, liberty_cell, near
 from nesttwig.char import bench, liberty
 from nesttwig.char.characterise import drive_of
 from nesttwig.char.spice import SpiceError, read_corners
 
 BENCHES = ROOT / "benches"
-EXTRACTED = ROOT / "build" / "extracted"
-LIBERTY = ROOT / "lib"
 CORNERS = read_corners(ROOT / "signoff" / "ne.limits.toml")
 TT = next(corner for corner in CORNERS if corner.process == "tt")
 SLEW, LOAD = 200e-12, 15e-15
@@ -22,23 +20,6 @@ SUPPLIES = {"VPWR", "VGND", "VPB", "VNB"}
 
 
 # inputs
-
-def extracted(cell):
-    path = EXTRACTED / f"{cell}.spice"
-    if not path.is_file():
-        pytest.fail(f"no extracted netlist of {cell} at {path}; `make` writes it once the cell is drawn")
-    return path
-
-
-def liberty_cell(corner, cell):
-    path = LIBERTY / f"{liberty.library_name(corner)}.lib"
-    if not path.is_file():
-        pytest.fail(f"no Liberty at {path}")
-    found = liberty.read(path).first("cell", cell)
-    if found is None:
-        pytest.fail(f"{path} has no cell {cell}")
-    return found
-
 
 def liberty_delays(cell, related, corner=TT):
     """(cell_rise, cell_fall) of one arc at the reference point, in ns."""

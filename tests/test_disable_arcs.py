@@ -9,7 +9,7 @@ the characteriser's sessions and measures.
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, extracted, liberty_cell
 from nesttwig.char import bench, liberty, zcap
 from nesttwig.char.spice import read_corners
 
@@ -20,20 +20,11 @@ SHARE = 0.02
 
 
 def netlist():
-    path = ROOT / "build" / "extracted" / f"{CELL}.spice"
-    if not path.is_file():
-        pytest.fail(f"no extracted netlist of {CELL} at {path}; `make` writes it")
-    return path
+    return extracted(CELL)
 
 
 def liberty_pin(corner):
-    path = ROOT / "lib" / f"{liberty.library_name(corner)}.lib"
-    if not path.is_file():
-        pytest.fail(f"no Liberty at {path}")
-    cell = liberty.read(path).first("cell", CELL)
-    if cell is None:
-        pytest.fail(f"{path} has no cell {CELL}")
-    return cell.first("pin", "Z")
+    return liberty_cell(corner, CELL).first("pin", "Z")
 
 
 def disable_delays(corner):

@@ -9,9 +9,8 @@ import pytest
 from nesttwig.layout import build
 from nesttwig.sticks import read_file
 from nesttwig.tech.sky130 import SKY130, device
-from conftest import ROOT
+from conftest import ROOT, extracted
 
-EXTRACTED = ROOT / "build" / "extracted"
 MODELS = {"sky130_fd_pr__nfet_g5v0d10v5": "NHV", "sky130_fd_pr__pfet_g5v0d10v5": "PHV"}
 LEAST, COLUMN = 42, {"NHV": 65, "PHV": 170}      # hundredths
 
@@ -52,10 +51,7 @@ def fingers_of(cell):
 
 
 def netlist(name):
-    path = EXTRACTED / f"{name}.spice"
-    if not path.is_file():
-        pytest.fail(f"no extracted netlist of {name} at {path}; `make` writes it")
-    return path.read_text()
+    return extracted(name).read_text()
 
 
 @pytest.mark.parametrize("name", build.COMPACTED)

@@ -2,7 +2,7 @@
 
 import pytest
 
-from conftest import CASES, ROOT, load_study
+from conftest import CASES, ROOT, extracted, load_study
 
 
 @pytest.fixture(scope="module")
@@ -90,9 +90,7 @@ def test_drawn_candidate_matches_the_bench_on_the_built_cell(widths, buffer, tmp
     from nesttwig.char.spice import read_corners
     figures, sites = widths.run_candidate("ne_buf_4", widths.Candidate(buffer.drawn), tmp_path / "drawn")
     assert sites == 13
-    netlist = ROOT / "build" / "extracted" / "ne_buf_4.spice"
-    if not netlist.is_file():
-        pytest.fail(f"no extracted netlist at {netlist}; `make` writes it")
+    netlist = extracted("ne_buf_4")
     corner = read_corners(ROOT / "signoff/ne.limits.toml")[0]
     built = bench.run(ROOT / buffer.bench, netlist, "ne_buf_4", corner, tmp_path / "built", widths.SLEW, 60e-15)
     assert figures[corner.name, 60] == pytest.approx(built["signed_pct"], abs=0.01)

@@ -5,7 +5,7 @@ import re
 import pytest
 from scipy.integrate import quad
 
-from conftest import CASES, ROOT, near
+from conftest import CASES, ROOT, extracted, near
 from nesttwig.char import characterise as ch, verilog, zcap
 from nesttwig.char.spice import Corner, Session, SpiceError, read_corners
 
@@ -279,10 +279,7 @@ def test_both_data_devices_off(tmp_path):
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    netlist = ROOT / "build" / "extracted" / "ne_ebufn_2.spice"
-    if not netlist.is_file():
-        pytest.fail(f"no extracted netlist of ne_ebufn_2 at {netlist}; `make` writes it")
-    return disabled_capacitance(netlist, ROOT / "cells" / "ne_ebufn_2" / "ne_ebufn_2.v", tmp_path_factory.mktemp("ne_ebufn_2"))
+    return disabled_capacitance(extracted("ne_ebufn_2"), ROOT / "cells" / "ne_ebufn_2" / "ne_ebufn_2.v", tmp_path_factory.mktemp("ne_ebufn_2"))
 
 
 def test_drawn_cell_conducting_data_device_follows_a(drawn):
