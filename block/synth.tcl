@@ -40,7 +40,8 @@ if {[llength $library_cells] == 0} {
     fail "no cell in $::env(LIB_FILES)"
 }
 
-# The design as Yosys's JSON, one module. Bits are numbers, constants are strings.
+# The design as Yosys's JSON, one module. Signal bits are numbers from 2 on, and constants are
+# the strings 0, 1, x and z, which Tcl does not tell apart from numbers.
 proc design_json {} {
     set path [file join [file dirname $::env(SYNTH_NETLIST)] $::env(DESIGN_NAME).check.json]
     yosys write_json $path
@@ -59,6 +60,9 @@ proc bit_names {module} {
         set hidden [expr {[dict exists $net hide_name] && [dict get $net hide_name]}]
         for {set i 0} {$i < $width} {incr i} {
             set bit [lindex $bits $i]
+            if {$bit in {0 1 x z}} {
+                continue
+            }
             set label [expr {$width == 1 ? $name : "$name\[$i\]"}]
             if {![dict exists $names $bit] || (!$hidden && [string index [dict get $names $bit] 0] eq "\$")} {
                 dict set names $bit $label
@@ -68,11 +72,13 @@ proc bit_names {module} {
     return $names
 }
 
-# A net may have several drivers only if every one is a three-state output ($_TBUF_ before
-# mapping). An input port counts as an ordinary driver. Inout ports are where a bus leaves the
-# block, and their drivers outside it are not seen here.
+# A net may have several drivers only if every one is a three-state output ($tribuf). An input
+# port counts as an ordinary driver. Inout ports are where a bus leaves the block, and their
+# drivers outside it are not seen here. A cell output that Yosys shows as a constant bit shares
+# its net with a constant driver, which opt would later resolve in the constant's favour.
 proc check_drivers {module} {
     set drivers {}
+    set faults {}
     dict for {name port} [dict get $module ports] {
         if {[dict get $port direction] eq "input"} {
             foreach bit [dict get $port bits] {
@@ -80,6 +86,7 @@ proc check_drivers {module} {
             }
         }
     }
+    set names [bit_names $module]
     dict for {name cell} [dict get $module cells] {
         set type [dict get $cell type]
         if {![dict exists $cell port_directions]} {
@@ -89,15 +96,20 @@ proc check_drivers {module} {
             if {$direction ni {output inout}} {
                 continue
             }
-            foreach bit [dict get $cell connections $pin] {
-                dict lappend drivers $bit [list "$pin of $name ($type)" [expr {$type eq "\$_TBUF_"}]]
+            set bits [dict get $cell connections $pin]
+            for {set i 0} {$i < [llength $bits]} {incr i} {
+                set bit [lindex $bits $i]
+                set driver "$pin\[$i\] of $name ($type)"
+                if {$bit in {0 1 x z}} {
+                    lappend faults "[constant_net $module $bits $i] is tied to $bit and also driven by $driver"
+                    continue
+                }
+                dict lappend drivers $bit [list $driver [expr {$type in {$tribuf $_TBUF_}}]]
             }
         }
     }
-    set names [bit_names $module]
-    set faults {}
     dict for {bit list} $drivers {
-        if {[llength $list] < 2 || ![string is integer -strict $bit]} {
+        if {[llength $list] < 2} {
             continue
         }
         set ordinary {}
@@ -114,6 +126,23 @@ proc check_drivers {module} {
     if {[llength $faults] > 0} {
         fail [join [lsort $faults] "\nsynth: "]
     }
+}
+
+# The name of bit i of a signal that holds a constant: the net whose bits are the same signal,
+# a named one before one that Yosys made.
+proc constant_net {module bits i} {
+    set found ""
+    dict for {name net} [dict get $module netnames] {
+        if {[dict get $net bits] ne $bits} {
+            continue
+        }
+        set label [expr {[llength $bits] == 1 ? "net $name" : "net $name\[$i\]"}]
+        if {!([dict exists $net hide_name] && [dict get $net hide_name])} {
+            return $label
+        }
+        set found $label
+    }
+    return [expr {$found eq "" ? "bit $i of a net" : $found}]
 }
 
 proc check_mapped {module library_cells} {
@@ -144,14 +173,14 @@ if {[catch {yosys hierarchy -check -top $top} message]} {
 yosys proc
 yosys flatten
 yosys tribuf
+check_drivers [design_json]
+
+# fine gates, then the three-state drivers
 yosys opt
 yosys wreduce
 yosys opt_clean
-
-# fine gates, then the three-state drivers
 yosys techmap
 yosys opt -fast
-check_drivers [design_json]
 yosys techmap -map [file join $script_dir tbuf_map.v]
 yosys techmap
 yosys opt

@@ -48,10 +48,14 @@ def technology_lef(tlef, site):
     """sky130hd's technology LEF with our site and our track pitches."""
     text = tlef.read_text()
     for layer, pitch, offset in PITCHES:
-        pattern = re.compile(rf"(^LAYER {layer}\n.*?)(^\s*PITCH [^;]*;\n)(\s*OFFSET [^;]*;\n)", re.MULTILINE | re.DOTALL)
-        text, count = pattern.subn(rf"\g<1>  PITCH {pitch} ;\n  OFFSET {offset} ;\n", text, count=1)
+        block = re.search(rf"^LAYER {layer}\n.*?^END {layer}\n", text, re.MULTILINE | re.DOTALL)
+        if block is None:
+            raise PlatformError(f"{tlef}: no LAYER {layer}")
+        body, count = re.subn(r"^\s*PITCH [^;]*;\n\s*OFFSET [^;]*;\n", f"  PITCH {pitch} ;\n  OFFSET {offset} ;\n",
+                              block.group(0), count=1, flags=re.MULTILINE)
         if count != 1:
             raise PlatformError(f"{tlef}: no PITCH and OFFSET in LAYER {layer}")
+        text = text[:block.start()] + body + text[block.end():]
     end = re.search(r"^END LIBRARY\b", text, re.MULTILINE)
     if end is None:
         raise PlatformError(f"{tlef}: no END LIBRARY")

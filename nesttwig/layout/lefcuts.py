@@ -7,6 +7,7 @@ and every other cut into OBS.
 import re
 
 MAG_UNIT = 5  # nm, for magscale 1 2
+RECT = re.compile(r"RECT( -?[0-9]+(\.[0-9]+)?){4} ;")
 
 
 class LefCutError(Exception):
@@ -47,19 +48,24 @@ def pin_shapes(lef):
         elif pin and words[:1] == ["LAYER"]:
             layer = words[1]
         elif pin and words[:1] == ["RECT"]:
-            if len(words) < 5 or layer is None:
+            if layer is None or not RECT.fullmatch(" ".join(words)):
                 raise LefCutError(f"unreadable RECT in PIN {pin}: '{line.strip()}'")
             shapes[pin].append((layer, tuple(_nm(value) for value in words[1:5])))
     return shapes
 
 
-def inside(box, outer):
-    return outer[0] <= box[0] and outer[1] <= box[1] and box[2] <= outer[2] and box[3] <= outer[3]
+def covered(box, boxes):
+    """Whether the boxes together cover box. Magic splits a pin's metal into many RECTs, so a cut
+    can sit on two of them and inside neither; each 5 nm square of the cut is tried."""
+    x1, y1, x2, y2 = box
+    return all(any(bx1 <= x < bx2 and by1 <= y < by2 for bx1, by1, bx2, by2 in boxes)
+               for x in range(x1, x2, MAG_UNIT) for y in range(y1, y2, MAG_UNIT))
 
 
 def owner(cut, shapes):
     pins = sorted(pin for pin, boxes in shapes.items()
-                  if any(layer in ("li1", "met1") and inside(cut, box) for layer, box in boxes))
+                  if any(covered(cut, [box for shape_layer, box in boxes if shape_layer == layer])
+                         for layer in ("li1", "met1")))
     if len(pins) > 1:
         raise LefCutError(f"mcon {cut} lies in the pins {', '.join(pins)}")
     return pins[0] if pins else None
