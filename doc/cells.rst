@@ -364,8 +364,8 @@ towards a late rising edge.
 Rules for cells not built yet
 -----------------------------
 
-These follow from cases found by reading the plan, and hold for the multiplexers still to come and
-for the routed block when they are built.
+This follows from a case found by reading the plan, and holds for the multiplexers still to come.
+The mapping rules of the routed block are in doc/block.rst.
 
 - A multiplexer's data pins never feed a transmission gate directly, as in ne_mux2_1. Each data pin drives an
   inverter, and the output stages restore the polarity of the function. Otherwise the driver of
@@ -373,7 +373,3 @@ for the routed block when they are built.
   characteriser do not model, and both gates conduct while the select inverter switches, which
   joins the nets of two data pins. The input inverters form a width group of their own in the
   sizing loop.
-- The block is mapped without abc. The library has no two-input AND, OR, NAND or NOR cell, so abc
-  finds no match for its AND nodes. The block's Yosys script maps $_MUX_, $_NOT_, $_AND_ and
-  $_OR_ onto the multiplexers and inverters by techmap, with constants on spare multiplexer inputs,
-  and runs hilomap after it so that ne_conb_1 drives those constants.

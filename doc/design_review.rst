@@ -45,8 +45,9 @@ Later work that changes the design gets the same review, and its findings are ad
      - High
      - ne_buf_4 is built with the central cells, ahead of the block, and is the buffer of our
        platform.
-     - Not built yet. ne_buf_4 comes with step 6 and the block with step 7 of the order of
-       work. The block's flow must then reach 6_final with no RSZ error.
+     - ``make block`` in CI: the bus selector's flow reaches 6_final with no RSZ error, and
+       buffer_ports puts an ne_buf_4 on each of its 19 inputs. signoff's routed check finds
+       ne_buf_4 among the cells used as now drawn (doc/block.rst).
    * - 4
      - The synthesis step of OpenROAD-flow-scripts rejects the three-state bus.
      - synth.tcl has no ``tribuf`` pass and ends with ``check -assert``. Two drivers written as
@@ -56,8 +57,10 @@ Later work that changes the design gets the same review, and its findings are ad
        ``hilomap``) writes the netlist, which enters the flow through SYNTH_NETLIST_FILES. The
        script fails on a net where an ordinary driver shares the net with three-state drivers.
        Row 17 replaces the ``abc`` step that the script had at first.
-     - Not built yet. The block comes with step 7. A bus bit that also has an ordinary driver
-       must fail, and the block must reach 6_final.
+     - tests/test_block_synth.py: a bus bit that also has an ordinary driver fails with the net
+       named, whichever comes first in the source, and so do an input port and a constant
+       beside a three-state driver. The bus selector, with three drivers on every bit, reaches
+       6_final in ``make block`` and passes signoff's routed check.
    * - 5
      - A swap of rise and fall in the cost could not be caught.
      - Every planned term of the cost was symmetric in rise and fall. The planted swap then
@@ -197,8 +200,9 @@ Later work that changes the design gets the same review, and its findings are ad
      - A techmap maps $_MUX_, $_NOT_, $_AND_ and $_OR_ onto the multiplexers and inverters,
        with constants on spare multiplexer inputs. ``hilomap`` runs after it, so that ne_conb_1
        drives those constants. ``abc`` is not used.
-     - Not built yet. The block comes with step 7. Listed in signoff/pending as
-       library:review:block_mapping, and the rule stands in doc/cells.rst.
+     - tests/test_block_synth.py: AND and OR become ne_mux2_1 with ne_conb_1 on the spare
+       input, a flip-flop stops the script as a cell outside the library, and the bus
+       selector's netlist holds no abc cell and no cell outside the Liberty.
    * - 18
      - A 20 ps cap on the time step cuts fast edges short.
      - An ideal-switch inverter with 5 kOhm into 15 fF (an RC of 75 ps) gives a 20-80 % time
@@ -293,8 +297,9 @@ Later work that changes the design gets the same review, and its findings are ad
        the compactor does not prevent (signoff/pending, library:compactor:pin_access).
      - tests/test_compact.py on every case and cell: each pin bar holds two tracks.
        tests/test_pin_access.py on the committed LEF of ne_inv_1 and ne_mux2_1: every signal pin
-       keeps two tracks that no obstruction met1 comes within met1.2 of. The router's pin access
-       comes with the block.
+       keeps two tracks that no obstruction met1 comes within met1.2 of. signoff's routed LVS of
+       the bus selector, where the router reached every pin that the netlist connects, the tie
+       cells' unused outputs aside.
    * - 25
      - Magic's regrown HVNTM leaves a gap under hvntm.2 between two cells.
      - sky130_pc_edge (n-diffusion 0.515 um from its left edge) beside sky130_three_fingers
@@ -344,6 +349,43 @@ Later work that changes the design gets the same review, and its findings are ad
      - Low
      - Each pin's obstructions are the OBS met1 and the met1 of every other pin.
      - tests/test_pin_access.py, with a case where another pin's met1 takes one of two tracks.
+   * - 29
+     - The flow's floorplan step removed the bus drivers.
+     - The bus selector's first run: ``eliminate_dead_logic`` of OpenROAD 26Q2 keeps one driver of
+       a net and removed 16 of the 32 instances, two of the three ne_ebufn_2 of every bus bit
+       with their multiplexers and tie cells. The routed LVS compares the layout with the
+       database that lost them, so it can't see the loss.
+     - High
+     - The platform marks every instance of a three-state cell dont_touch before the floorplan
+       step (PRE_FLOORPLAN_TCL) and clears the mark after it (row 30).
+     - tests/test_block.py: every instance of the synthesis netlist, tie cells aside, stands in
+       the routed netlist, a routed netlist with one driver removed is found, and the testbench
+       passes on the routed netlist and fails on that one.
+   * - 30
+     - ``global_connect`` skipped the kept drivers.
+     - With the mark of row 29 left on, the power-grid step gave the 12 ne_ebufn_2 no VPWR,
+       VGND, VPB or VNB (ODB-0383), and the routed LVS failed on their open supply pins.
+     - High
+     - The mark is cleared after the floorplan step (POST_FLOORPLAN_TCL), before the power grid.
+     - The lvs item of signoff's routed check.
+   * - 31
+     - The last cell of a row broke diff/tap.17.
+     - A row cell keeps its diffusion 0.185 um from its edges and leans on the next cell's n-well
+       for 0.33 um. At the ends of the bus selector's rows Magic's DRC found 87 diff/tap.17
+       items, with taps placed only in the checkerboard.
+     - High
+     - ne_tapvpwrvgnd_1, two sites wide since row 14, also ends every row (tapcell
+       -endcap_master).
+     - The drc items of signoff's routed check.
+   * - 32
+     - The router placed its mcon beside a cell's.
+     - Magic's LEF carries no cuts. On pin S of ne_mux2_1, where met1 lies over the pin's li1,
+       the router dropped an mcon 0.035 um from the cell's own (mcon.2, 0.19 um), and where two
+       cuts touched KLayout reported ct.1_b.
+     - High
+     - Each cell's LEF holds its mcon cuts, in the PORT of the pin whose li1 or met1 holds them
+       or in OBS.
+     - tests/test_lefcuts.py on every built cell, and the drc items of signoff's routed check.
 
 Rows 1 to 10 come from the review of the architecture, before any part was built, and rows 11
 to 15 from building the template and its first four cells. Rows 16 and 17 come from a second
@@ -357,4 +399,4 @@ case of row 21 was measured with nesttwig/layout/manual.py on ne_inv_1 built bef
 gave one poly contact overlapping PSDM. Row 24 is the pin finding of the second reading, which
 had no row here until ne_mux2_1 was built, and row 25 comes from the compactor's case study
 while the nested cells were added. Rows 26 to 28 come from building ne_buf_4 and ne_ebufn_2 and
-their width studies.
+their width studies, and rows 29 to 32 from the first routing of the bus selector.

@@ -8,22 +8,9 @@ import pytest
 
 from nesttwig.block import platform
 from nesttwig.block.platform import PlatformError, klayout_tech, lef_body, technology_lef, write
+from nesttwig.layout.build import write_site
 from nesttwig.tech import template
 from conftest import ROOT
-
-SITE_LEF = """\
-VERSION 5.7 ;
-BUSBITCHARS "[]" ;
-DIVIDERCHAR "/" ;
-
-SITE ne_site
-  CLASS CORE ;
-  SYMMETRY Y ;
-  SIZE 0.480 BY 4.070 ;
-END ne_site
-
-END LIBRARY
-"""
 
 INV_LEF = """\
 # stand-in of a built cell
@@ -85,9 +72,7 @@ def flow_home():
 
 @pytest.fixture
 def site(tmp_path):
-    path = tmp_path / "ne_site.lef"
-    path.write_text(SITE_LEF)
-    return path
+    return write_site(tmp_path)
 
 
 @pytest.fixture
@@ -95,7 +80,7 @@ def build(tmp_path, flow_home):
     folder = tmp_path / "build"
     for name in ("lef", "gds", "lib"):
         (folder / name).mkdir(parents=True)
-    (folder / "lef" / "ne_site.lef").write_text(SITE_LEF)
+    write_site(folder)
     (folder / "lef" / "ne_inv_1.lef").write_text(INV_LEF)
     (folder / "gds" / "ne_inv_1.gds").write_bytes(b"stand-in of a GDS")
     for corner in platform.CORNERS:
