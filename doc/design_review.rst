@@ -297,9 +297,9 @@ Later work that changes the design gets the same review, and its findings are ad
        the compactor does not prevent (signoff/pending, library:compactor:pin_access).
      - tests/test_compact.py on every case and cell: each pin bar holds two tracks.
        tests/test_pin_access.py on the committed LEF of ne_inv_1 and ne_mux2_1: every signal pin
-       keeps two tracks that no obstruction met1 comes within met1.2 of. signoff's routed LVS of
-       the bus selector, where the router reached every pin that the netlist connects, the tie
-       cells' unused outputs aside.
+       keeps two tracks that no obstruction met1 comes within met1.2 of. In the bus selector the
+       router reached every pin that the netlist connects, which signoff's routed LVS shows (a
+       tie cell's unused output stays open by design).
    * - 25
      - Magic's regrown HVNTM leaves a gap under hvntm.2 between two cells.
      - sky130_pc_edge (n-diffusion 0.515 um from its left edge) beside sky130_three_fingers
