@@ -106,9 +106,10 @@ Three things differ from what a sky130hd block needs.
 - The flow's floorplan step runs ``eliminate_dead_logic``, which keeps one driver of a net. On
   the first run it removed 16 of the 32 instances: two of the three ne_ebufn_2 of every bus bit
   with their multiplexers and tie cells. signoff's routed LVS compares the layout with that
-  database, so it can't see instances that the flow removed. A hook before the floorplan marks every instance
-  of a three-state cell (THREE_STATE_CELLS) dont_touch, and a hook after it clears the mark,
-  since ``global_connect`` skips dont_touch instances and left their supply pins open.
+  database, so it can't see instances that the flow removed. A hook before the floorplan marks
+  every instance of a three-state cell dont_touch, and a hook after it clears the mark, since
+  ``global_connect`` skips dont_touch instances and left their supply pins open. The platform
+  writer takes the three-state cells (THREE_STATE_CELLS) from the Liberty.
 - Magic's LEF of a cell carries no mcon, and the router dropped its own mcon beside a cell's on
   pin S of ne_mux2_1, where met1 lies over the pin's li1 (mcon.2, and ct.1_b where the two cuts
   touched). Every cell's LEF now holds its mcon cuts, in the PORT of the pin whose metal holds

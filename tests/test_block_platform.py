@@ -186,6 +186,27 @@ def test_write(build):
     assert "SITE ne_site\n" in (out / "lef" / "ne.tlef").read_text()
 
 
+def test_write_names_the_three_state_cells(build):
+    (build / "lib" / "ne_tt_025C_3v30.lib").write_text(
+        'library (ne_tt_025C_3v30) {\n'
+        '  cell (ne_inv_1) { pin (Y) { direction : output ; function : "!A" ; } }\n'
+        '  cell (ne_ebufn_2) { pin (Z) { direction : output ; function : "A" ; three_state : "TE_B" ; } }\n'
+        '}\n')
+    config = (write(build, ["ne_inv_1"]) / "config.mk").read_text()
+    assert config.endswith("export THREE_STATE_CELLS = ne_ebufn_2\n")
+
+
+def test_committed_liberty_names_ne_ebufn_2():
+    path = ROOT / "lib" / "ne_tt_025C_3v30.lib"
+    assert platform.three_state_cells(path) == ["ne_ebufn_2"]
+
+
+def test_write_with_garbled_liberty(build):
+    (build / "lib" / "ne_tt_025C_3v30.lib").write_text("library (ne_tt_025C_3v30) { cell (ne_inv_1) {\n")
+    with pytest.raises(PlatformError, match="not closed"):
+        write(build, ["ne_inv_1"])
+
+
 def test_write_without_gds(build):
     gds = build / "gds" / "ne_inv_1.gds"
     gds.unlink()

@@ -43,7 +43,6 @@ export PWR_NETS_VOLTAGES = VPWR 3.3
 export GND_NETS_VOLTAGES = VGND 0.0
 export IR_DROP_LAYER = met1
 
-# three-state drivers of a bus
-export THREE_STATE_CELLS = ne_ebufn_2
+# three-state drivers of a bus; nesttwig.block.platform adds THREE_STATE_CELLS from the Liberty
 export PRE_FLOORPLAN_TCL = $(PLATFORM_DIR)/keep_three_state.tcl
 export POST_FLOORPLAN_TCL = $(PLATFORM_DIR)/release_three_state.tcl

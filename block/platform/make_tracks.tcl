@@ -1,5 +1,6 @@
-# Tracks of the 4.07 um row: met1 on 0.37 um (11 a row, clear of both rails' centres),
-# li1 and met2 on the 0.48 um site pitch. met3 to met5 as in sky130hd.
+# Tracks of the 4.07 um row: met1 on 0.37 um, 11 a row with the first and last 0.185 um from the
+# rails' centres, so flipped rows see one pattern; li1 and met2 on the 0.48 um site pitch.
+# met3 to met5 as in sky130hd.
 make_tracks li1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
 make_tracks met1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
 make_tracks met2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37

@@ -1,5 +1,5 @@
 """Write our OpenROAD-flow-scripts platform into the build folder. The flow scripts and config.mk
-come from block/platform. The technology LEF is sky130hd's with our site added and the li1, met1
+come from block/platform, with the Liberty's three-state cells added to config.mk. The technology LEF is sky130hd's with our site added and the li1, met1
 and met2 pitches of our tracks, and the cell LEF, Liberty and GDS are the ones just built. Nothing
 under $FLOW_HOME is changed.
 Usage: python -m nesttwig.block.platform [--build DIR] CELL ...
@@ -11,6 +11,8 @@ import re
 import shutil
 import sys
 from pathlib import Path
+
+from nesttwig.char import liberty
 
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = ROOT / "block" / "platform"
@@ -72,6 +74,15 @@ def klayout_tech(lyt, name):
     return re.sub(r"<base-path>[^<]*</base-path>", "<base-path></base-path>", text)
 
 
+def three_state_cells(path):
+    """Cells of a Liberty file with a three-state output pin."""
+    try:
+        library = liberty.read(path)
+    except liberty.LibertyError as error:
+        raise PlatformError(str(error)) from None
+    return sorted(cell.name for cell in library.all("cell") if any("three_state" in pin.attributes for pin in cell.all("pin")))
+
+
 def write(build, cells):
     build = Path(build)
     home = flow_home()
@@ -105,6 +116,11 @@ def write(build, cells):
         if not lib.is_file():
             raise PlatformError(f"missing view: {lib}")
         shutil.copy(lib, out / "lib" / lib.name)
+
+    # the hooks that keep every driver of a bus through the floorplan step
+    drivers = three_state_cells(out / "lib" / f"ne_{CORNERS[0]}.lib")
+    with open(out / "config.mk", "a") as config:
+        config.write(f"export THREE_STATE_CELLS = {' '.join(drivers)}\n")
     return out
 
 
