@@ -156,6 +156,11 @@ outer cell to its own. The stick file is written back with the nested definition
 places. tests/cases/sky130_nested_buffer.sticks is the smallest case: an inverter placed twice,
 the second mirrored, the first output crossing to the second gate on met1.
 
+Nested cells are compacted deepest first, each once for every instance at any level, and the
+cell is copied cell by cell before its places are written back. Neither step recurses, so a chain
+of instances as deep as the reader takes compacts. A chain of 120 (tests/test_fuzz_finds.py)
+takes 1.5 s, and the time grows with the shapes that each level adds to its block.
+
 An infeasible cell is a cycle of positive weight. The compactor reports it with every constraint
 and rule on the cycle and its sum, for example for tests/cases/sky130_spacing_under_rule.sticks:
 
@@ -164,6 +169,19 @@ and rule on the cycle and its sum, for example for tests/cases/sky130_spacing_un
    cell sky130_spacing_under_rule can't be compacted in X: these constraints and rules form a
    cycle of +5 nm: ma.X+273 = mb.X (statement at 24:1); diff/tap.15a (300 nm) from ma diffusion
    to mb diffusion
+
+The cycle is found as in the checker (doc/sticks.rst), in time that grows about linearly with it.
+
+A cell is at most 62 sites (29.76 um) wide, which is twice LU.2 rounded down to whole sites, so
+that taps abutting both ends reach all of its diffusion. A wider cell is refused after the x pass,
+before anything is drawn, with the stick file's statements on the longest path to RIGHT, as for
+tests/cases/sky130_huge_width.sticks:
+
+.. code-block:: text
+
+   cell sky130_huge_width would be 5000000000000000000000000000640 nm wide, more than the 29760 nm
+   (62 sites) that a cell may have, so that taps at its ends reach all of its diffusion within
+   LU.2; its width is set by Y.X = 999999999999999999999999999999 (statement at 24:1)
 
 Outputs
 -------

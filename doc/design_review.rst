@@ -400,3 +400,44 @@ gave one poly contact overlapping PSDM. Row 24 is the pin finding of the second 
 had no row here until ne_mux2_1 was built, and row 25 comes from the compactor's case study
 while the nested cells were added. Rows 26 to 28 come from building ne_buf_4 and ne_ebufn_2 and
 their width studies, and rows 29 to 32 from the first routing of the bus selector.
+   * - 33
+     - A stick file that is not UTF-8 stopped the reader with Python's own error.
+     - One Latin-1 byte, even inside a comment, raised UnicodeDecodeError out of the reader, and
+       neither the Sticks command, the compactor's command nor the build caught it.
+     - Medium
+     - The reader decodes the bytes itself and refuses the first byte that is not UTF-8 with a
+       SticksError at its line and column.
+     - tests/test_fuzz_finds.py, through both commands and the build.
+   * - 34
+     - The reader refused its writer's output.
+     - ``p.X - 999...`` with 30 digits was read, written as ``p.X-999...``, and the minus sign made
+       the number token 31 characters, past the 30-digit limit.
+     - Low
+     - The limit counts digits and not the sign.
+     - tests/test_fuzz_finds.py with tests/cases/sky130_long_displacement.sticks, and the round
+       trip of every case in tests/test_sticks_write.py.
+   * - 35
+     - A long chain of instances overflowed Python's recursion.
+     - A chain of 98 or more nested instance cells, which the reader takes up to 1,500, raised
+       RecursionError in the compactor's copy.deepcopy.
+     - Medium
+     - The cell is copied cell by cell, and nested cells are compacted deepest first.
+     - tests/test_fuzz_finds.py, a chain of 120.
+   * - 36
+     - A huge number that set the width reached the drawing.
+     - ``Y.X = 999...`` (30 digits) in ne_inv_1 gave OverflowError in the template's track list,
+       and 20 digits a MemoryError.
+     - Medium
+     - A cell is at most 62 sites wide (twice LU.2 in whole sites), and a wider one is refused after the x pass
+       with the statements that set its width.
+     - tests/test_fuzz_finds.py with tests/cases/sky130_huge_width.sticks, at the limit and just
+       past it.
+   * - 37
+     - The report of a circular constraint grew with the square of its length.
+     - A cycle of 10,000 terms was reported correctly in 167 s, because the cycle was found by
+       plain Bellman-Ford passes.
+     - Low
+     - The cycle is found among the edges that last raised each node, searched once a path is as
+       long as the node count and after every further sweep, in time that grows about linearly.
+     - tests/test_fuzz_finds.py counts the passes over the edges, and the Sticks benchmark
+       (doc/sticks.rst) gives the times.

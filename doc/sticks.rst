@@ -36,8 +36,11 @@ The scanner takes the longest token at each point, so ``TOPS`` is a name while `
 keyword, and ``-3`` is one number. ``X`` and ``Y`` are field names only after a period, so an
 output pin may be called X or Y as in the kit's libraries (``Y.X < A.X``). Bracketed comments nest and count as space, and
 every character that is neither part of a name nor one of ``( ) . : ; < > = - +`` separates
-tokens, which is why the Standard's ``0,5`` is two numbers. The parser keeps every number as
-written. ``Cell.hundredths`` applies the header's scale a*number/b, which belongs to the cell's
+tokens, which is why the Standard's ``0,5`` is two numbers. A stick file is UTF-8 text, and a
+byte that is not UTF-8 is refused at its line and column, even inside a comment. A number has at
+most 30 digits, not counting its minus sign, so that the writer's ``p.X-999...`` (a minus sign and
+30 digits) reads back. Cells, twig branches and parenthesised groups nest at most 100 deep. The
+parser keeps every number as written. ``Cell.hundredths`` applies the header's scale a*number/b, which belongs to the cell's
 own numbers only: the place of an instance is in the scale of the cell that holds it, and a
 nested cell has its own header.
 
@@ -62,6 +65,11 @@ them, and a bare number is measured from the cell's origin.
 ``solve`` finds the least places by longest paths. A cycle of positive weight can't be met, and
 ``CircularConstraint`` lists every relation on it with the place of its statement, including the
 relations that the cell's edges imply. A cycle of equalities alone has weight zero and is legal.
+The longest paths are relaxed from a queue, and each node keeps the edge that last raised it. Once
+a path has as many edges as there are nodes, we look for a cycle among those edges, and again
+after every further sweep's worth of relaxations. Any such cycle is a positive one, so the report
+takes time that grows about linearly with the cycle. A cycle of 10,000 terms is reported in a
+fraction of a second (Benchmark, below), where the earlier Bellman-Ford passes took minutes.
 ``violations`` tests any set of places against the relations and lists each broken one with its
 two values. By default it takes the suggested places of the file. Each low edge then stands at
 the greatest and each high edge at the least place that its relations to those places and to

@@ -406,7 +406,7 @@ def test_ndc_pad_is_tall_enough_for_hvntm():
     ("sky130_short_rails", "its twigs join VGND and VPWR"),
     ("sky130_corner_li1", "li.3 (170 nm) from li1 twig at 19:1 to li1 twig at 20:1 of one net"),
     ("sky130_poly_top3", "poly twig at 17:1 stays below y = 3810 nm"),
-    ("sky130_mux2_w170", "licon.14 (190 nm) from ndiff twig at 31:1 to pb0 pc"),
+    ("sky130_mux2_w170", "licon.14 (190 nm) from mn0 diffusion to pb0 pc"),
     ("sky130_mux2_shared_out", "licon.2 (170 nm) from msp source mvpdc to mxp source mvpdc"),
 ])
 def test_probed_cell_that_is_refused(name, message):

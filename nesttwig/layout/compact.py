@@ -12,16 +12,14 @@ in x as a single node, normal or mirrored about a vertical axis.
 """
 
 import argparse
-import copy
-import math
 import sys
 from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
 from nesttwig.sticks import SticksError, read_file, reach
-from nesttwig.sticks.check import ORIGIN, longest_paths, positive_cycle, relations
-from nesttwig.sticks.model import Branch, Point, Reference
+from nesttwig.sticks.check import ORIGIN, relations, search
+from nesttwig.sticks.model import Branch, Point, Reference, clone
 from nesttwig.sticks.parse import references
 from nesttwig.tech.rules import rule
 from nesttwig.tech import template as t
@@ -121,6 +119,7 @@ class Reason:
     """Why an edge of a constraint graph exists, for the report of an infeasible cell."""
 
     text: str
+    statement: bool = False     # a constraint of the stick file
 
     def describe(self):
         return self.text
@@ -185,7 +184,7 @@ class _Sets:
 
 
 class _Compactor:
-    def __init__(self, cell, nested=False):
+    def __init__(self, cell, nested=False, compacted=None):
         if cell.kind != "CELL":
             raise CompactError(f"{cell.name} is a {cell.kind}; its generator draws it")
         self.cell = cell
@@ -197,7 +196,7 @@ class _Compactor:
         self.unit = int(unit)
         self.nested = nested    # a nested cell's signal connectors are points, not pin bars
         self.blocks = {}        # instance: (Block, sign of x)
-        self.compacted = {}     # nested cell's id: its Block, compacted once for all its instances
+        self.compacted = {} if compacted is None else compacted     # nested cell's id: its Block
         self.port_colors = {}   # signal connector of a nested cell: colours that end on it
         self.kinds = {}         # component: device, contact, pin, rail, body, point
         self.groups = {}
@@ -214,6 +213,7 @@ class _Compactor:
         self.gated = {}         # net: devices whose gate it is
         self.tied = set()       # pairs of cuts that are one cut
         self.bridges = []       # shapes that the y pass keeps over a notch, to be kept there in x
+        self.parents = {}       # axis: node: the edge that set its place in the last solution
 
         self._components()
         self._twigs()
@@ -259,17 +259,9 @@ class _Compactor:
                                "every row cell has VPWR, VGND, VPB and VNB")
 
     def _instance(self, name, group, component, x, y):
-        orientation = component.orientation
-        sign = instance_sign(orientation)
-        if sign is None:
-            raise CompactError(f"cell {self.cell.name}: instance {name} of {group.type} has the orientation "
-                               f"{orientation.mirror} {orientation.x} {orientation.y}; an instance stands on the rows "
-                               "of the template, so it is placed only as N 1 0 or mirrored as M 0 1")
-        if y != 0:
-            raise CompactError(f"cell {self.cell.name}: instance {name} of {group.type} stands at y = {y} nm; an "
-                               "instance shares the rows and rails of the template, so its Y is 0")
+        sign = _placed(self.cell, group, component)
         if id(group.cell) not in self.compacted:
-            self.compacted[id(group.cell)] = _block(group.cell)
+            self.compacted[id(group.cell)] = _block(group.cell, self.compacted)
         self.kinds[name] = "instance"
         self.blocks[name] = (self.compacted[id(group.cell)], sign)
         self.anchors[name] = {"X": (name, 0), "Y": (ORIGIN, 0)}
@@ -380,9 +372,9 @@ class _Compactor:
 
     # constraint graph edges
 
-    def edge(self, axis, low, high, weight, text):
+    def edge(self, axis, low, high, weight, text, statement=False):
         """low.node + low.offset + weight <= high.node + high.offset"""
-        self.edges[axis].append((low[0], high[0], low[1] + weight - high[1], Reason(text), False))
+        self.edges[axis].append((low[0], high[0], low[1] + weight - high[1], Reason(text, statement), False))
 
     def equal(self, axis, first, second, text):
         self.edge(axis, first, second, 0, text)
@@ -405,9 +397,9 @@ class _Compactor:
             step = self.unit if relation.operator == "<" else 0
             weight = self.nm(relation.low_offset) - self.nm(relation.high_offset) + step
             text = relation.describe()
-            self.edge(axis, low, high, weight, text)
+            self.edge(axis, low, high, weight, text, statement=True)
             if relation.operator == "=":
-                self.edge(axis, high, low, -weight, text)
+                self.edge(axis, high, low, -weight, text, statement=True)
 
     def _term(self, node, axis, relation):
         if node == ORIGIN or node in (*LOW.values(), *HIGH.values()):
@@ -667,12 +659,12 @@ class _Compactor:
 
     def solve(self, axis, edges):
         nodes = sorted({edge[0] for edge in edges} | {edge[1] for edge in edges} | set(self.values[axis]), key=str)
-        found = longest_paths(nodes, edges)
-        if found is None:
-            cycle = positive_cycle(nodes, edges)
-            total = sum(edge[2] for edge in edges if any(edge[3] is reason for reason in cycle))
+        found, parent, cycle = search(nodes, edges)
+        if cycle:
+            total = sum(edge[2] for edge in cycle)
             raise CompactError(f"cell {self.cell.name} can't be compacted in {axis}: these constraints and rules "
-                               f"form a cycle of +{total} nm: " + "; ".join(reason.describe() for reason in cycle))
+                               f"form a cycle of +{total} nm: " + "; ".join(edge[3].describe() for edge in cycle))
+        self.parents[axis] = parent
         origin = found[ORIGIN]
         return {node: value - origin for node, value in found.items()}
 
@@ -812,10 +804,27 @@ class _Compactor:
             width = self.width()
         if width == 0:
             raise CompactError(f"cell {self.cell.name} has nothing to place")
+        if width > t.MAX_WIDTH:
+            raise CompactError(f"cell {self.cell.name} would be {width} nm wide, more than the {t.MAX_WIDTH} nm "
+                               f"({t.MAX_WIDTH // t.SITE} sites) that a cell may have, so that taps at its ends reach "
+                               f"all of its diffusion within LU.2; its width is set by " + self.widest())
         return width
 
     def width(self):
-        return math.ceil(self.values["X"]["RIGHT"] / t.SITE) * t.SITE
+        return -(-self.values["X"]["RIGHT"] // t.SITE) * t.SITE
+
+    def widest(self):
+        """The stick file's constraints on the longest path to RIGHT, or every step of it when it
+        holds none."""
+        steps, node, seen = [], "RIGHT", set()
+        parent = self.parents.get("X", {})
+        while node in parent and node not in seen:
+            seen.add(node)
+            steps.append(parent[node][3])
+            node = parent[node][0]
+        steps.reverse()
+        named = [reason for reason in steps if reason.statement] or steps
+        return "; ".join(reason.describe() for reason in named)
 
     def insets(self, width):
         """(left, right) insets of the MV n-diffusion from the cell edges, None without any."""
@@ -875,9 +884,9 @@ class _Compactor:
         return int(number)
 
 
-def _block(cell):
+def _block(cell, compacted):
     """Compact a nested cell on its own and keep its shapes and connector places."""
-    work = _Compactor(cell, nested=True)
+    work = _Compactor(cell, nested=True, compacted=compacted)
     width = work.run()
     shapes = []
     for shape in work.shapes:
@@ -906,8 +915,19 @@ def _write_back(work, cell, width):
 
 def compact(cell):
     """Compact a checked stick cell; the cell itself is left as it was."""
-    cell = copy.deepcopy(cell)
-    work = _Compactor(cell)
+    cell = clone(cell)
+
+    # nested cells deepest first, so that a long chain of instances needs no recursion; every
+    # instance's placement is judged before any of them is compacted
+    nested = _instanced(cell)
+    for outer in [cell, *reversed(nested)]:
+        for group in outer.groups:
+            for component in group.components if group.cell is not None else ():
+                _placed(outer, group, component)
+    compacted = {}
+    for inner in nested:
+        compacted[id(inner)] = _block(inner, compacted)
+    work = _Compactor(cell, compacted=compacted)
     width = work.run()
 
     drawing = parts.new_cell(cell.name, width // t.SITE)
@@ -931,6 +951,34 @@ def compact(cell):
 
     _write_back(work, cell, width)
     return Compacted(cell, drawing, places, width, marks)
+
+
+def _placed(cell, group, component):
+    """The sign of x of an instance, which must stand on the template's rows."""
+    orientation, y = component.orientation, component.point[1] * Fraction(10 * cell.scale[0], cell.scale[1])
+    sign = instance_sign(orientation)
+    if sign is None:
+        raise CompactError(f"cell {cell.name}: instance {component.name} of {group.type} has the orientation "
+                           f"{orientation.mirror} {orientation.x} {orientation.y}; an instance stands on the rows "
+                           "of the template, so it is placed only as N 1 0 or mirrored as M 0 1")
+    if y != 0:
+        raise CompactError(f"cell {cell.name}: instance {component.name} of {group.type} stands at y = {y} nm; an "
+                           "instance shares the rows and rails of the template, so its Y is 0")
+    return sign
+
+
+def _instanced(cell):
+    """Every cell that the cell's instances reach, each after the cells that its own instances use."""
+    order, done = [], {id(cell)}
+    stack = [(cell, iter(cell.groups))]
+    while stack:
+        group = next(stack[-1][1], None)
+        if group is None:
+            order.append(stack.pop()[0])
+        elif group.cell is not None and id(group.cell) not in done:
+            done.add(id(group.cell))
+            stack.append((group.cell, iter(group.cell.groups)))
+    return order[:-1]
 
 
 def compact_file(path, name=None):

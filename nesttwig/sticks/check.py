@@ -151,9 +151,30 @@ def solve(cell):
 
 
 def longest_paths(nodes, edges):
-    """Longest paths from a source joined to every node by a zero edge, relaxed from a queue that
-    starts in depth-first finishing order, so an acyclic graph settles in one sweep. None when a
-    path grows to as many edges as there are nodes, which only a positive cycle allows."""
+    """Longest paths from a source joined to every node by a zero edge, or None when a positive
+    cycle makes them unbounded."""
+    value, _, cycle = search(nodes, edges)
+    return None if cycle else value
+
+
+def positive_cycle(nodes, edges):
+    """The relations of one positive cycle, in order; the edges' equalities are walked the way the
+    cycle goes."""
+    cycle = search(nodes, edges)[2]
+    if cycle is None:
+        raise ValueError("the constraints hold no positive cycle")
+    return [_turned(relation) if backward else relation for _, _, _, relation, backward in cycle]
+
+
+def search(nodes, edges):
+    """Longest paths, relaxed from a queue that starts in depth-first finishing order, so an
+    acyclic graph settles in one sweep. Returns (value, parent, cycle): parent maps each node that
+    was raised to the edge that last raised it, and cycle is None or the edges of a positive cycle.
+
+    A positive cycle shows as a cycle of the parent edges, and any cycle of them is positive. They
+    are searched, in time linear in the nodes, once a path grows to as many edges as there are
+    nodes and then after every further sweep's worth of relaxations, so the search adds no more
+    than a constant to each relaxation."""
     outgoing = {node: [] for node in nodes}
     for edge in edges:
         outgoing[edge[0]].append(edge)
@@ -177,52 +198,46 @@ def longest_paths(nodes, edges):
 
     value = dict.fromkeys(nodes, 0)
     length = dict.fromkeys(nodes, 0)
+    parent = {}
     queue, queued = collections.deque(order), set(order)
+    count, next_search = 0, None
     while queue:
         node = queue.popleft()
         queued.discard(node)
-        for _, target, weight, _, _ in outgoing[node]:
-            if value[node] + weight > value[target]:
-                value[target] = value[node] + weight
-                length[target] = length[node] + 1
-                if length[target] >= len(nodes):
-                    return None
-                if target not in queued:
-                    queued.add(target)
-                    queue.append(target)
-    return value
+        for edge in outgoing[node]:
+            target, weight = edge[1], edge[2]
+            if value[node] + weight <= value[target]:
+                continue
+            value[target] = value[node] + weight
+            length[target] = length[node] + 1
+            parent[target] = edge
+            count += 1
+            if next_search is None and length[target] >= len(nodes):
+                next_search = count
+            if target not in queued:
+                queued.add(target)
+                queue.append(target)
+        if next_search is not None and count >= next_search:
+            cycle = _parent_cycle(parent)
+            if cycle:
+                return value, parent, cycle
+            next_search = count + len(nodes)
+    return value, parent, None
 
 
-def positive_cycle(nodes, edges):
-    """The relations of one positive cycle, found by plain Bellman-Ford, whose predecessor graph
-    holds a cycle once a pass still relaxes after as many passes as there are nodes."""
-    value, reason = dict.fromkeys(nodes, 0), {}
-    for _ in range(len(nodes)):
-        changed = False
-        for source, target, weight, relation, backward in edges:
-            if value[source] + weight > value[target]:
-                value[target] = value[source] + weight
-                reason[target] = (source, relation, backward)
-                changed = True
-        if not changed:
-            raise AssertionError("longest paths settled, yet a path as long as the node count was found")
-
-    finished = set()
-    for start in reason:
+def _parent_cycle(parent):
+    """The edges of a cycle of the parent graph in the order that they run, or None."""
+    state = {}
+    for start in parent:
         trail, at = [], start
-        while at in reason and at not in finished and at not in trail:
+        while at in parent and at not in state:
+            state[at] = trail
             trail.append(at)
-            at = reason[at][0]
-        finished.update(trail)
-        if at in trail:
-            cycle, node = [], at
-            while True:
-                source, relation, backward = reason[node]
-                cycle.append(_turned(relation) if backward else relation)
-                node = source
-                if node == at:
-                    return list(reversed(cycle))
-    raise AssertionError("longest paths did not settle, yet no cycle was found")
+            at = parent[at][0]
+        if at in state and state[at] is trail:
+            loop = trail[trail.index(at):]
+            return [parent[node] for node in reversed(loop)]
+    return None
 
 
 def _turned(relation):

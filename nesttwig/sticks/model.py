@@ -5,7 +5,7 @@ Places and the links that the reader resolves (parent cell, referenced cell, con
 left out of equality, so two cells are equal when they would print the same.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from fractions import Fraction
 
 EDGES = {"LEFT": "X", "RIGHT": "X", "BOTTOM": "Y", "TOP": "Y"}
@@ -148,3 +148,43 @@ def walk(cells):
     for cell in cells:
         yield cell
         yield from walk(cell.cells)
+
+
+def clone(cell):
+    """A copy of a cell with every cell that it reaches (its parents, the cells defined in them and
+    the cells of its instances), linked among themselves as the originals are. The cells are copied
+    one by one rather than by copy.deepcopy, whose recursion a long chain of instances overflows."""
+    reached, stack = {}, [cell]
+    while stack:
+        found = stack.pop()
+        if id(found) in reached:
+            continue
+        reached[id(found)] = found
+        stack += found.cells
+        stack += [group.cell for group in found.groups if group.cell is not None]
+        if found.parent is not None:
+            stack.append(found.parent)
+
+    copies = {key: replace(original, cells=[], groups=[], twigs=[], constraints=[])
+              for key, original in reached.items()}
+    for key, original in reached.items():
+        copied = copies[key]
+        copied.parent = copies[id(original.parent)] if original.parent is not None else None
+        copied.cells = [copies[id(child)] for child in original.cells]
+        copied.groups = [replace(group, components=[replace(component, orientation=component.orientation and
+                                                            replace(component.orientation))
+                                                    for component in group.components],
+                                 cell=copies[id(group.cell)] if group.cell is not None else None)
+                         for group in original.groups]
+        copied.twigs = [replace(twig, path=_path(twig.path)) for twig in original.twigs]
+        copied.constraints = [replace(constraint, chain=_chain(constraint.chain)) for constraint in original.constraints]
+    return copies[id(cell)]
+
+
+def _path(path):
+    return [replace(entry, path=_path(entry.path)) if isinstance(entry, Branch) else replace(entry) for entry in path]
+
+
+def _chain(chain):
+    return replace(chain, terms=[_chain(term) if isinstance(term, Chain) else replace(term) for term in chain.terms],
+                   operators=list(chain.operators))

@@ -424,4 +424,17 @@ def read(text, technology, source=None):
 
 
 def read_file(path, technology):
-    return read(Path(path).read_text(encoding="utf-8"), technology, str(path))
+    return read(decode(Path(path).read_bytes(), str(path)), technology, str(path))
+
+
+def decode(data, source=None):
+    """The text of a stick file, which must be UTF-8; a byte that is not is refused at its line and
+    column, counted in characters as the scanner counts them."""
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        before = data[:error.start].decode("utf-8")
+        line = before.count("\n") + 1
+        column = len(before) - (before.rfind("\n") + 1) + 1
+        raise SticksError(f"byte 0x{data[error.start]:02x} is not UTF-8; a stick file is UTF-8 text",
+                          line, column, source) from None

@@ -95,7 +95,7 @@ def scan(text, source=None):
             end = at + 1
             while end < len(text) and _digit(text[end]):
                 end += 1
-            if end - at > MAX_DIGITS:
+            if end - at - (char == "-") > MAX_DIGITS:
                 raise SticksError(f"a number of more than {MAX_DIGITS} digits", line, column, source)
             tokens.append(Token("number", int(text[at:end]), *start, text[at:end]))
             advance(end - at)

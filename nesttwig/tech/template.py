@@ -26,6 +26,9 @@ MET2_PITCH = 480
 MET2_OFFSET = 240
 TAP_DISTANCE = rule("LU.2")
 
+# widest row cell: with taps abutting both ends, no diffusion is further than LU.2 from one
+MAX_WIDTH = 2 * TAP_DISTANCE // SITE * SITE
+
 # taps, centred on the rail lines so that flipped rows see the same shape
 TAP_HALF_HEIGHT = rule("licon.1") // 2 + rule("licon.7")      # 205
 PTAP_TOP = TAP_HALF_HEIGHT
