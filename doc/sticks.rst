@@ -141,3 +141,12 @@ reader must give cells or its own error. tests/faults/checker_drops_constraint.p
 deliberate test bug that makes the checker drop the last relation of every statement. On a copy
 with the patch, tests/test_sticks_check.py fails on the example's scanned place of ``tored``, and
 signoff's faults check plants the same patch through signoff/ne.toml.
+
+Benchmark
+---------
+
+The times below come from nesttwig/sticks/benchmark.py, which writes doc/sticks_benchmark.rst.
+The cycles are the worst case of the checker's report, a chain ``p0.X < p1.X < ... < p0.X`` of
+one statement whose every relation is on the cycle.
+
+.. include:: sticks_benchmark.rst

@@ -208,3 +208,29 @@ def test_compactor_reports_a_long_cycle():
 def test_positive_cycle_of_an_acyclic_graph_fails():
     with pytest.raises(ValueError, match="no positive cycle"):
         positive_cycle(["a", "b"], [("a", "b", 1, None, False)])
+
+
+# a statement that ties RIGHT
+
+def test_shape_tied_to_right_moves_with_the_rounded_width():
+    result = compact.compact_file(CASES / "sky130_right_tied.sticks")
+    unit = 5
+    [back] = read(write([result.cell]), SKY130)
+    edges = {"LEFT": 0, "BOTTOM": 0, "RIGHT": result.width // unit, "TOP": t.HEIGHT // unit}
+    assert result.width % t.SITE == 0 and violations(back, edges=edges) == []
+    assert result.places["pd"][0] + 275 * unit == result.width
+
+
+def test_statement_that_keeps_right_off_a_site_edge_is_refused():
+    text = (CASES / "sky130_right_tied.sticks").read_text().replace("pd.X+275 = RIGHT;", "pd.X+275 = RIGHT;\nRIGHT = 573;")
+    with pytest.raises(CompactError, match="RIGHT stands on a site edge, 2880 nm"):
+        compact.compact(read(text, SKY130)[0])
+
+
+def test_writer_refuses_a_number_the_reader_would_refuse():
+    [cell] = read("CELL a 1 1 COMPONENTS POINT: p 0,0; TWIGS CONSTRAINTS END", SKY130)
+    cell.groups[0].components[0].point = (10 ** 30, 0)
+    with pytest.raises(ValueError, match="more than the 30 digits"):
+        write([cell])
+    cell.groups[0].components[0].point = (-(10 ** 30 - 1), 0)
+    assert read(write([cell]), SKY130) == [cell]

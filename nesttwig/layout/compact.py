@@ -78,6 +78,7 @@ def _spacings():
 
 SPACINGS = _spacings()
 NOTCH_ROUNDS = 20              # solutions of one pass at most
+SETTLE_ROUNDS = 4              # x passes after the first, for insets and the width in sites
 COLORS_BY_LAYER = {layer: width for layer, width in COLORS.values()}
 
 # x: distance from each cell edge, half of the layer's spacing so that any neighbour keeps it
@@ -795,13 +796,23 @@ class _Compactor:
     def run(self):
         self.pass_("Y")
         self.pass_("X")
-        width = self.width()
-        # an inset that moves out can bring the other side's into the window, so look twice
-        for _ in range(2):
-            if not self.hvntm_insets(width):
+
+        # An inset that moves out can bring the other side's into the window, and a statement that
+        # ties RIGHT to a shape moves the shape with it once the width is rounded up to whole
+        # sites, so both are settled together.
+        tied = any(edge[0] == "RIGHT" for edge in self.edges["X"])
+        for _ in range(SETTLE_ROUNDS):
+            width = self.width()
+            moved = self.hvntm_insets(width)
+            if tied and self.values["X"]["RIGHT"] != width:
+                self.edge("X", (ORIGIN, 0), ("RIGHT", 0), width, f"RIGHT stands on a site edge, {width} nm")
+                moved = True
+            if not moved:
                 break
             self.pass_("X")
-            width = self.width()
+        else:
+            raise CompactError(f"cell {self.cell.name}: its n-diffusion insets and its width in whole sites have not "
+                               f"settled after {SETTLE_ROUNDS} rounds of the x pass")
         if width == 0:
             raise CompactError(f"cell {self.cell.name} has nothing to place")
         if width > t.MAX_WIDTH:

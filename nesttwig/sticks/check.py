@@ -142,9 +142,9 @@ def solve(cell):
     for axis in ("X", "Y"):
         edges = _edges(found, axis)
         nodes = sorted({node for edge in edges for node in edge[:2]} | {LOW[axis], HIGH[axis]})
-        value = longest_paths(nodes, edges)
-        if value is None:
-            raise CircularConstraint(cell, positive_cycle(nodes, edges))
+        value, _, cycle = search(nodes, edges)
+        if cycle:
+            raise CircularConstraint(cell, _relations(cycle))
         anchor = ORIGIN if ORIGIN in value else LOW[axis]
         places[axis] = {node: place - value[anchor] for node, place in value.items()}
     return places
@@ -163,6 +163,10 @@ def positive_cycle(nodes, edges):
     cycle = search(nodes, edges)[2]
     if cycle is None:
         raise ValueError("the constraints hold no positive cycle")
+    return _relations(cycle)
+
+
+def _relations(cycle):
     return [_turned(relation) if backward else relation for _, _, _, relation, backward in cycle]
 
 

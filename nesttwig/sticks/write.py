@@ -4,7 +4,7 @@ import re
 
 from .model import EDGES, Branch, Chain, Coordinate, Edge, Field, Point, Reference
 from .parse import OPERATORS
-from .scan import FIELDS, KEYWORDS, SPECIAL
+from .scan import FIELDS, KEYWORDS, MAX_DIGITS, SPECIAL
 
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
 STEP = "  "
@@ -19,6 +19,8 @@ def _name(name):
 def _number(value):
     if not isinstance(value, int) or isinstance(value, bool):
         raise ValueError(f"{value!r} can't be written as a Sticks number")
+    if len(str(abs(value))) > MAX_DIGITS:
+        raise ValueError(f"{value} has more than the {MAX_DIGITS} digits that the reader takes")
     return str(value)
 
 
