@@ -8,7 +8,9 @@ difference constraint between nodes. The y places are solved first and the x pla
 each by longest paths from the origin, so every node takes the least place that the stick
 diagram's constraints, the twigs and the rule table allow. The y pass needs only one run because
 the template fixes the rows. The width is then rounded up to whole
-sites. The build (nesttwig/layout/build.py) hands the drawing to Magic and the stream step, as for
+sites. Where a statement ties a shape to RIGHT (``pd.X+275 = RIGHT``), RIGHT is then held on the
+site edge and x solved again, so that the shape moves with it; the n-diffusion insets below are
+settled in the same rounds, at most four. The build (nesttwig/layout/build.py) hands the drawing to Magic and the stream step, as for
 the MACRO cells. ne_inv_1 and ne_mux2_1 are drawn this way.
 
 .. code-block:: text
@@ -282,6 +284,51 @@ devices of two, three and four fingers have passed drc and lvs, in cases and not
 library cell. The same study failed abutment on hvntm.2 when sky130_nested_buffer first joined
 it, before the n-diffusion insets were kept out of their window (Rules above).
 tests/test_compact.py holds the compactor's tests and tests/test_magread.py the reader's.
+
+Fuzz
+----
+
+studies/fuzz_compact.py compacts mutants of every CELL under cells/ and tests/cases that
+compacts as drawn (37 on commit 99c7054, leaving out 3 MACROs and 14 cells that the compactor
+refuses). Each input applies one to three mutations to the cell's model: a moved place, a device
+renamed to another width inside the part's bins, an added or removed constraint, two swapped
+places, a renamed net, a dropped twig or, rarely, a chain of up to 120 cells that each place the
+one before. The mutant is written and read back first, and one that the reader refuses counts as
+unread. The compactor must then give a cell or its own error, and a compacted cell must write
+back to a stick file that reads back equal, holds the compacted places and breaks none of its
+constraints with RIGHT at the cell's width. Any other exception is a fault. With ``--build N``
+the first N compacted inputs whose mutations keep the circuit (moved and swapped places, added
+and removed constraints) are built with Magic, held to their constraints in the .mag, and judged
+by signoff's drc and lvs against the source's CDL. Mutants with renamed widths are not built,
+since their CDL would need the same edit.
+
+tests/test_fuzz_compact.py runs the first 2,000 inputs of seed 21 and fails on any fault. The
+long run was ``.venv/bin/python studies/fuzz_compact.py --seed 21 --count 10000 --workers 3
+--build 300`` on commit 99c7054.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Outcome
+     - Inputs
+   * - compacted
+     - 4,106
+   * - refused (CompactError or SticksError)
+     - 5,883
+   * - unread
+     - 11
+   * - fault
+     - 0
+
+All 300 built inputs, from 36 source cells, passed the read-back, drc and lvs. Their mutations
+were 121 moved places, 186 removed and 71 added constraints and 21 swaps of two places.
+
+The same study on the tree of commit 8978dc7, with 2,000 inputs, found four kinds of fault:
+RecursionError in the copy of a chain of instances (42 inputs), OverflowError (10) and
+MemoryError (5) in the template's track list for a huge width, and a statement ``pd.X+275 =
+RIGHT`` that the rounding of the width to whole sites broke (2). The first three are rows 35 and
+36 of the design review. The last was new, and the compactor now holds RIGHT on the site edge
+where a statement ties it (Places, above).
 
 Limits
 ------

@@ -441,3 +441,13 @@ their width studies, and rows 29 to 32 from the first routing of the bus selecto
        long as the node count and after every further sweep, in time that grows about linearly.
      - tests/test_fuzz_finds.py counts the passes over the edges, and the Sticks benchmark
        (doc/sticks.rst) gives the times.
+   * - 38
+     - The rounding of the width to whole sites broke a statement that ties RIGHT.
+     - ``pd.X+275 = RIGHT`` in a mutant of sky130_wide_twigs was solved with RIGHT at 573 units and
+       drawn 576 wide, 3 units off its statement, which the build's read-back of the .mag would
+       have refused.
+     - Medium
+     - Where a statement leaves RIGHT for a shape, RIGHT is held on the site edge and x solved
+       again, in at most four rounds shared with the n-diffusion insets.
+     - tests/test_fuzz_finds.py with tests/cases/sky130_right_tied.sticks, and the compactor's
+       fuzz (doc/compactor.rst).

@@ -132,12 +132,49 @@ example.
 Its connectors are typed input, output or both, and its twig colours are Diffusion, Poly and
 Metal, each with an optional width. Our own cells use the SKY130 part (doc/technology.rst).
 
+Fuzz
+----
+
+studies/fuzz_sticks.py mutates every stick file under cells/ and tests/cases. Each input applies
+one to three mutations: bit flips, deleted, duplicated and swapped tokens, numbers made zero,
+negative, huge or fractional, unbalanced brackets, truncation, a splice of two files, long names,
+and deep nesting of cells, twig branches, parenthesised groups, chains of instances and circular
+chains. An input is generated from the seed and its index alone, and one with flipped bits is read
+from a file, so that the decoding is judged too. The reader must give cells or a SticksError, and
+cells that it gives must write, read back equal and write the same text again; reach, solve and
+violations then run on them. Any other exception or round-trip difference is a fault, and the
+study keeps the smallest input of each kind of fault. tests/test_fuzz_sticks.py runs the first
+2,000 inputs of seed 21 and fails on any fault.
+
+The long run was ``.venv/bin/python studies/fuzz_sticks.py --seed 21 --count 1000000 --workers 5``
+on commit 99c7054.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Outcome
+     - Inputs
+   * - read
+     - 192,550
+   * - refused
+     - 788,416
+   * - circular
+     - 19,034
+   * - fault
+     - 0
+
+The slowest input took 7.3 s, a truncated chain of instances with a long name. The same study
+on the tree of commit 8978dc7, with 20,000 inputs, found 776 inputs whose bytes were not UTF-8
+and 10 whose written form the reader refused (rows 33 and 34 of the design review), and its five
+slowest inputs were circular chains of 1,000 terms at 1.8 to 2.0 s each (row 37).
+
 Tests and the planted fault
 ---------------------------
 
 tests/test_sticks_read.py, tests/test_sticks_check.py and tests/test_sticks_write.py hold the
 cases, including a fuzz of 3,000 mutated and random inputs with a fixed seed, for which the
-reader must give cells or its own error. tests/faults/checker_drops_constraint.patch is a
+reader must give cells or its own error. tests/test_fuzz_finds.py holds the inputs that the
+studies found. tests/faults/checker_drops_constraint.patch is a
 deliberate test bug that makes the checker drop the last relation of every statement. On a copy
 with the patch, tests/test_sticks_check.py fails on the example's scanned place of ``tored``, and
 signoff's faults check plants the same patch through signoff/ne.toml.
