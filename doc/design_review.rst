@@ -434,8 +434,8 @@ their width studies, and rows 29 to 32 from the first routing of the bus selecto
        past it.
    * - 37
      - The report of a circular constraint grew with the square of its length.
-     - A cycle of 10,000 terms was reported correctly in 167 s, because the cycle was found by
-       plain Bellman-Ford passes.
+     - A cycle of 10,000 terms was reported correctly in 94 s (the Sticks benchmark's cycle on
+       the checker of commit 8978dc7), because the cycle was found by plain Bellman-Ford passes.
      - Low
      - The cycle is found among the edges that last raised each node, searched once a path is as
        long as the node count and after every further sweep, in time that grows about linearly.

@@ -69,7 +69,9 @@ The longest paths are relaxed from a queue, and each node keeps the edge that la
 a path has as many edges as there are nodes, we look for a cycle among those edges, and again
 after every further sweep's worth of relaxations. Any such cycle is a positive one, so the report
 takes time that grows about linearly with the cycle. A cycle of 10,000 terms is reported in a
-fraction of a second (Benchmark, below), where the earlier Bellman-Ford passes took minutes.
+fraction of a second (Benchmark, below). The plain Bellman-Ford passes that found the cycle before
+took 1.1 s for the benchmark's cycle of 1,000 terms and 94 s for 10,000, timed on the checker of
+commit 8978dc7 on the same machine.
 ``violations`` tests any set of places against the relations and lists each broken one with its
 two values. By default it takes the suggested places of the file. Each low edge then stands at
 the greatest and each high edge at the least place that its relations to those places and to
