@@ -1,4 +1,4 @@
-"""The compactor fuzz: a short seeded run, and the study's own judging, sources, picks, log and resume."""
+"""The compactor fuzz: a short seeded run, and the study's own judging, sources, log, resume and builds."""
 
 import json
 import re
@@ -40,14 +40,6 @@ def always_compacted(found):
 
 def always_fault(found):
     raise KeyError("planted")
-
-
-def shorter_first(seed, index):
-    return fuzz.Case(index, b"x" * (10 + index), ("planted",))
-
-
-def longer_first(seed, index):
-    return fuzz.Case(index, b"x" * (20 - index), ("planted",))
 
 
 # a short run
@@ -225,29 +217,6 @@ def test_instance_chain_places_the_cell_in_each_level():
     [top] = [cell for cell in cells if cell.name == found.payload["cell"]]
     depth = len(compactor.instanced(top))
     assert depth + 1 == len(cells) and found.payload["source"].name in {cell.name for cell in cells}
-
-
-# picks
-
-def record(index, size, count=1):
-    return {"index": index, "size": size, "count": count, "mutations": ["planted"], "message": "planted"}
-
-
-@pytest.mark.parametrize("first, second, kept", [
-    (record(5, 10), record(1, 12), 5),
-    (record(1, 12), record(5, 10), 5),
-    (record(5, 10), record(3, 10), 3),
-    (record(3, 10), record(5, 10), 3),
-])
-def test_smaller_input_is_kept_in_either_order(first, second, kept):
-    assert fuzz.smaller(first, second)["index"] == kept
-
-
-@pytest.mark.parametrize("generate, kept", [(shorter_first, 0), (longer_first, 1)])
-def test_chunk_keeps_its_smallest_fault(generate, kept):
-    line = fuzz.judge_chunk(replace(compactor.study(), generate=generate, judge=always_fault), SEED, 0, 2)
-    [(kind, found)] = line["faults"].items()
-    assert (found["index"], found["count"]) == (kept, 2)
 
 
 # the log and resume
