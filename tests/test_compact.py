@@ -270,7 +270,7 @@ def test_macro_is_not_compacted():
 @pytest.mark.parametrize("path, changes, message", [
     (INVERTER, [("VGND 144,0, VNB 48,0", "VGND 144,0"), ("VGND.Y = VNB.Y = 0", "VGND.Y = 0"),
                 ("VNB.X = VPB.X", "VPB.X")], r"lacks the supply connector\(s\) VNB"),
-    (INVERTER_GATE, [(" 300,400 456,400", " 456,400")], "differ in both x and y in the suggested places"),
+    (INVERTER_GATE, [(" 300,400 456,400", " 456,400")], "run in both x and y in the places of the file"),
     (INVERTER, [("mn 144,180", "mn N 0 1 144,180")], "mn is turned so that its gates run along x"),
     (INVERTER, [("VPB 48,814;", "VPB 48,814, VDD 100,814;")], "no rail or well for the power connector VDD"),
     (INVERTER, [("li1: A = gc A;", "li1: A = gc A;\nli1: = mn.source VNB;")], "a twig joins VNB"),

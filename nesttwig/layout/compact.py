@@ -19,8 +19,9 @@ from pathlib import Path
 
 from nesttwig.sticks import SticksError, read_file, reach
 from nesttwig.sticks.check import ORIGIN, relations, search
-from nesttwig.sticks.model import Branch, Point, Reference, clone
+from nesttwig.sticks.model import Branch, ComponentGroup, Point, Reference, clone
 from nesttwig.sticks.parse import references
+from nesttwig.tech import TechnologyError
 from nesttwig.tech.rules import rule
 from nesttwig.tech import template as t
 from nesttwig.tech.sky130 import COLORS, CONTACTS, SKY130, device, instance_sign, turn, turned_box
@@ -130,6 +131,7 @@ class Reason:
 class Vertex:
     anchor: dict        # axis: (node, offset in nm)
     what: str
+    written: tuple      # (x, y) in nm in the places of the file, at the drawn widths and lengths
 
 
 @dataclass
@@ -185,7 +187,7 @@ class _Sets:
 
 
 class _Compactor:
-    def __init__(self, cell, nested=False, compacted=None):
+    def __init__(self, cell, nested=False, compacted=None, drawn=None):
         if cell.kind != "CELL":
             raise CompactError(f"{cell.name} is a {cell.kind}; its generator draws it")
         self.cell = cell
@@ -198,6 +200,9 @@ class _Compactor:
         self.nested = nested    # a nested cell's signal connectors are points, not pin bars
         self.blocks = {}        # instance: (Block, sign of x)
         self.compacted = {} if compacted is None else compacted     # nested cell's id: its Block
+        self.drawn = drawn or {}        # component's id: its type in the file, where a width map renamed it
+        self.bent = []          # segments that are not straight in the file's places
+        self.file_places = {name: component.point for name, component in cell.components().items()}
         self.port_colors = {}   # signal connector of a nested cell: colours that end on it
         self.kinds = {}         # component: device, contact, pin, rail, body, point
         self.groups = {}
@@ -262,7 +267,7 @@ class _Compactor:
     def _instance(self, name, group, component, x, y):
         sign = _placed(self.cell, group, component)
         if id(group.cell) not in self.compacted:
-            self.compacted[id(group.cell)] = _block(group.cell, self.compacted)
+            self.compacted[id(group.cell)] = _block(group.cell, self.compacted, self.drawn)
         self.kinds[name] = "instance"
         self.blocks[name] = (self.compacted[id(group.cell)], sign)
         self.anchors[name] = {"X": (name, 0), "Y": (ORIGIN, 0)}
@@ -297,7 +302,8 @@ class _Compactor:
             node = f"twig {twig_index + 1} point {count}"
             self._free(node, "vertex", self.nm(entry.x), self.nm(entry.y))
             self.points[node] = entry
-            return Vertex(self.anchors[node], f"point {entry.x},{entry.y}"), ("point", node)
+            return (Vertex(self.anchors[node], f"point {entry.x},{entry.y}", (self.nm(entry.x), self.nm(entry.y))),
+                    ("point", node))
 
         name, connector = entry.component, entry.connector
         kind = self.kinds[name]
@@ -309,7 +315,10 @@ class _Compactor:
                                    f"{name}.{connector}, where {found} of cell {block.cell.name} ends; join it "
                                    "there in that colour")
             cx, cy = block.ports[connector]
-            return (Vertex({"X": (name, sign * cx), "Y": (ORIGIN, cy)}, f"{name}.{connector}"),
+            inner = block.work
+            wx, wy = (inner.nm(value) for value in inner.file_places[connector])
+            written = (self.nm(self.file_places[name][0]) + sign * wx, wy)
+            return (Vertex({"X": (name, sign * cx), "Y": (ORIGIN, cy)}, f"{name}.{connector}", written),
                     ("port", name, connector))
         if kind == "port":
             self.port_colors.setdefault(name, set()).add(twig.color)
@@ -322,14 +331,18 @@ class _Compactor:
                                f"{'substrate' if name == 'VNB' else 'n-well'}")
         if kind == "rail":
             return None, ("net", name)
+        component = self.component(name)
+        x, y = (self.nm(value) for value in self.file_places[name])
         if kind == "device":
             group = self.groups[name]
-            dx, dy = SKY130.places(group.type, self.component(name).orientation)[connector]
+            dx, dy = SKY130.places(group.type, component.orientation)[connector]
+            wx, wy = SKY130.places(self.drawn.get(id(component), group.type), component.orientation)[connector]
             x_node, x_offset = self.anchors[name]["X"]
             y_node, y_offset = self.anchors[name]["Y"]
-            return (Vertex({"X": (x_node, x_offset + dx), "Y": (y_node, y_offset + dy)}, f"{name}.{connector}"),
+            return (Vertex({"X": (x_node, x_offset + dx), "Y": (y_node, y_offset + dy)}, f"{name}.{connector}",
+                           (x + wx, y + wy)),
                     ("terminal", name, connector))
-        return Vertex(self.anchors[name], name), (("net", name) if kind in ("pin", "port") else name)
+        return Vertex(self.anchors[name], name, (x, y)), (("net", name) if kind in ("pin", "port") else name)
 
     def component(self, name):
         return self.cell.components()[name]
@@ -426,6 +439,9 @@ class _Compactor:
                 self._rigid("locali", box, name, self.anchors[name], self.nets.find(("net", name)), f"pin {name}")
         for segment in self.segments:
             self._segment(*segment)
+        if self.bent:
+            raise CompactError(f"cell {self.cell.name}: {len(self.bent)} twig segment(s) run in both x and y in the "
+                               "places of the file; add a point at each bend: " + "; ".join(self.bent))
         for name, (block, sign) in self.blocks.items():
             self._place_block(name, block, sign)
 
@@ -494,15 +510,18 @@ class _Compactor:
 
         # a twig that ends on a rail drops straight onto it
         if first is None:
-            first = Vertex({"X": second.anchor["X"], "Y": (ORIGIN, RAILS[first_rail][1])}, first_rail)
+            y = RAILS[first_rail][1]
+            first = Vertex({"X": second.anchor["X"], "Y": (ORIGIN, y)}, first_rail, (second.written[0], y))
         if second is None:
-            second = Vertex({"X": first.anchor["X"], "Y": (ORIGIN, RAILS[second_rail][1])}, second_rail)
+            y = RAILS[second_rail][1]
+            second = Vertex({"X": first.anchor["X"], "Y": (ORIGIN, y)}, second_rail, (first.written[0], y))
 
-        suggested = [{axis: self.at(vertex.anchor[axis], axis) for axis in AXES} for vertex in (first, second)]
+        # straight or not, and the order along it, as the file draws it
+        suggested = [dict(zip(AXES, vertex.written)) for vertex in (first, second)]
         same = {axis: suggested[0][axis] == suggested[1][axis] for axis in AXES}
         if not (same["X"] or same["Y"]):
-            raise CompactError(f"cell {self.cell.name}: the {where} runs from {first.what} to {second.what}, which "
-                               "differ in both x and y in the suggested places; add a point at the bend")
+            self.bent.append(f"the {where} from {first.what} to {second.what}")
+            return
         text = f"the {where} keeps {first.what} and {second.what}"
         for axis in AXES:
             if same[axis]:
@@ -895,9 +914,9 @@ class _Compactor:
         return int(number)
 
 
-def _block(cell, compacted):
+def _block(cell, compacted, drawn):
     """Compact a nested cell on its own and keep its shapes and connector places."""
-    work = _Compactor(cell, nested=True, compacted=compacted)
+    work = _Compactor(cell, nested=True, compacted=compacted, drawn=drawn)
     width = work.run()
     shapes = []
     for shape in work.shapes:
@@ -924,21 +943,25 @@ def _write_back(work, cell, width):
         point.x, point.y = work.units(work.values["X"][node]), work.units(work.values["Y"][node])
 
 
-def compact(cell):
-    """Compact a checked stick cell; the cell itself is left as it was."""
+def compact(cell, types=None):
+    """Compact a checked stick cell; the cell itself is left as it was. types, a width map, maps
+    (cell name, component name) to the device type that the component takes instead of its
+    drawn one, of the same channel and finger count; the cell name is that of the nested cell
+    where the component is nested."""
     cell = clone(cell)
+    nested = _instanced(cell)
+    drawn = _retype([cell, *nested], types or {})
 
     # nested cells deepest first, so that a long chain of instances needs no recursion; every
     # instance's placement is judged before any of them is compacted
-    nested = _instanced(cell)
     for outer in [cell, *reversed(nested)]:
         for group in outer.groups:
             for component in group.components if group.cell is not None else ():
                 _placed(outer, group, component)
     compacted = {}
     for inner in nested:
-        compacted[id(inner)] = _block(inner, compacted)
-    work = _Compactor(cell, compacted=compacted)
+        compacted[id(inner)] = _block(inner, compacted, drawn)
+    work = _Compactor(cell, compacted=compacted, drawn=drawn)
     width = work.run()
 
     drawing = parts.new_cell(cell.name, width // t.SITE)
@@ -976,6 +999,37 @@ def _placed(cell, group, component):
         raise CompactError(f"cell {cell.name}: instance {component.name} of {group.type} stands at y = {y} nm; an "
                            "instance shares the rows and rails of the template, so its Y is 0")
     return sign
+
+
+def _retype(cells, types):
+    """Give each component of the width map its new type, in a group of its own beside its drawn
+    one; the drawn types by component's id."""
+    drawn, found = {}, set()
+    for cell in cells:
+        for group in list(cell.groups):
+            for component in list(group.components):
+                key = (cell.name, component.name)
+                if key not in types:
+                    continue
+                found.add(key)
+                new = types[key]
+                try:
+                    old, replaced = device(group.type), device(new)
+                except TechnologyError as error:
+                    raise CompactError(f"width map of {key[0]}.{key[1]}: {error}") from None
+                if (replaced.prefix, replaced.fingers) != (old.prefix, old.fingers):
+                    raise CompactError(f"width map of {key[0]}.{key[1]}: {new} is not a device of the drawn "
+                                       f"{group.type}'s channel and {old.fingers} finger(s)")
+                drawn[id(component)] = group.type
+                group.components.remove(component)
+                cell.groups.insert(cell.groups.index(group) + 1, ComponentGroup(new, None, [component], group.place))
+                if not group.components:
+                    cell.groups.remove(group)
+    missing = sorted(set(types) - found)
+    if missing:
+        raise CompactError("width map names no component of the cell at " +
+                           ", ".join(f"{cell}.{component}" for cell, component in missing))
+    return drawn
 
 
 def _instanced(cell):
