@@ -6,7 +6,9 @@ VENV     := .venv
 PY       := $(VENV)/bin/python
 BUILD    := build
 
-CELLS    := ne_tapvpwrvgnd_1 ne_fill_1 ne_conb_1 ne_inv_1 ne_mux2_1 ne_buf_4 ne_ebufn_2
+# library cells, from [library] cells in signoff/ne.toml
+# CELLS is expanded only in recipes, because setup first makes the venv that lists them.
+CELLS     = $(or $(shell $(PY) -m nesttwig.layout.build --list),$(error the library's cells could not be listed))
 WORKERS  ?= 2
 
 # run a recipe line and print its wall time, for the budget table in doc/budgets.rst

@@ -10,7 +10,7 @@ from nesttwig.sticks import read, read_file, reach, solve, violations, write
 from nesttwig.tech.sky130 import SKY130
 
 ROOT = build.ROOT
-MACROS = ["ne_tapvpwrvgnd_1", "ne_fill_1", "ne_conb_1"]
+MACROS = [name for name, drawer in build.cells().items() if drawer == "generator"]
 
 
 def sticks(name):
@@ -40,7 +40,7 @@ def test_macro_matches_its_drawing(name):
 
 
 def test_every_cell_has_a_stick_file():
-    assert sorted(path.parent.name for path in (ROOT / "cells").glob("*/*.sticks")) == sorted(build.CELLS)
+    assert sorted(path.parent.name for path in (ROOT / "cells").glob("*/*.sticks")) == sorted(build.cells())
 
 
 @pytest.mark.parametrize("old, new, found", [

@@ -54,7 +54,7 @@ def netlist(name):
     return extracted(name).read_text()
 
 
-@pytest.mark.parametrize("name", build.COMPACTED)
+@pytest.mark.parametrize("name", [name for name, drawer in build.cells().items() if drawer == "compactor"])
 def test_every_finger_is_extracted_inside_the_bins_and_a_column(name):
     found = extracted_fingers(netlist(name))
     assert found == drawn_fingers(name)

@@ -4,6 +4,7 @@ from collections import Counter
 
 import pytest
 
+from nesttwig.layout import build
 from nesttwig.layout.lefcuts import LefCutError, add_cuts, mag_cuts
 from conftest import ROOT
 
@@ -55,8 +56,6 @@ END LIBRARY
 IN_A = (155, 1415, 325, 1585)
 IN_Y_MET1 = (635, 2660, 805, 2830)
 LOOSE = (635, 440, 805, 610)
-
-CELLS = ("ne_inv_1", "ne_mux2_1", "ne_buf_4", "ne_ebufn_2", "ne_conb_1", "ne_tapvpwrvgnd_1", "ne_fill_1")
 
 
 def rects_by_owner(lef, wanted):
@@ -171,7 +170,7 @@ def test_cut_at_pin_edge(cut, owner):
 
 # built cells
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", build.cells())
 def test_built_cell_has_every_cut_once(cell):
     cuts = mag_cuts(built("mag", cell, "mag"))
     placed = [box for boxes in rects_by_owner(built("lef", cell, "lef"), "mcon").values() for box in boxes]

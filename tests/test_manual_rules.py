@@ -15,7 +15,7 @@ LICON9 = rule("licon.9")
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("built")
-    return {name: build.build(name, folder)[1] for name in build.CELLS}, folder
+    return {name: build.build(name, folder)[1] for name in build.cells()}, folder
 
 
 def moved_contacts(top):

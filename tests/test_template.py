@@ -9,7 +9,7 @@ from nesttwig.tech import template as t
 
 @pytest.fixture(scope="module")
 def drawings():
-    return {name: build.draw(name)[0] for name in build.CELLS}
+    return {name: build.draw(name)[0] for name in build.cells()}
 
 
 def band(layer, bands=t.BANDS):
