@@ -7,11 +7,12 @@ shape hangs off one or two nodes at fixed offsets, so each rule between two shap
 difference constraint between nodes. The y places are solved first and the x places after them,
 each by longest paths from the origin, so every node takes the least place that the stick
 diagram's constraints, the twigs and the rule table allow. The y pass needs only one run because
-the template fixes the rows. The width is then rounded up to whole
+the template fixes the rails and the bands. The width is then rounded up to whole
 sites. Where a statement ties a shape to RIGHT (``pd.X+275 = RIGHT``), RIGHT is then held on the
 site edge and x solved again, so that the shape moves with it; the n-diffusion insets below are
 settled in the same rounds, at most four. The build (nesttwig/layout/build.py) hands the drawing to Magic and the stream step, as for
-the MACRO cells. ne_inv_1 and ne_mux2_1 are drawn this way.
+the MACRO cells. Every cell whose stick file cells/NAME/NAME.sticks holds a CELL named NAME is
+drawn this way, and a folder that also holds a generator NAME.py is refused.
 
 .. code-block:: text
 
@@ -31,7 +32,9 @@ The template fixes what every cell shares, and the compactor places the rest.
      - y
    * - NHV, PHV device
      - free
-     - centre of its row, 0.90 um (n-channel) or 2.745 um (p-channel); the suggested y is not used
+     - free inside its row's diffusion band (0.575 to 1.225 um n-channel, 1.895 to 3.595 um
+       p-channel), so a device narrower than the band takes the lowest place that its rules
+       allow; a device of the band's full width stands at its centre
    * - NDC, PDC, PC, MC, POINT
      - free
      - free
@@ -339,10 +342,12 @@ Limits
   would overlap without being one cut, which licon.2 forbids, and the wider diffusion would reach
   under the narrower device's poly (poly.4). The compactor reports such a cell as infeasible,
   and a width step needs a column that the part does not draw yet.
-- An n-channel device of fingers wider than 0.57 um, or a p-channel device turned M 0 -1 of
-  fingers wider than 1.42 um, puts its source strap closer than li.3 to its li1 rail, a notch
-  that no place of the device mends. The compactor refuses it unless an li1 twig between the
-  strap and the rail fills the notch, as in sky130_buf4_x4.sticks. Without one, 0.65 um fingers
+- A device of several fingers has a source strap, and a strap that stands closer than li.3 to
+  its li1 rail is a notch. A device narrower than its band moves away from the rail, so in
+  sky130_buf4_f2.sticks two-finger devices compact up to 0.61 um (n-channel) and 1.50 um
+  (p-channel, turned M 0 -1) a finger, and one hundredth more is refused by li.3 between the
+  n-channel source strap and the VGND rail. Wider fingers need an li1 twig between the strap and
+  the rail that fills the notch, as in sky130_buf4_x4.sticks. Without one, 0.65 um fingers
   (NHV_W195_F3) leave the strap 0.13 um above the rail. The twig must cover the whole gap at the
   suggested places, so ne_buf_4's power points sit lower for its 1.50 um fingers than
   sky130_buf4_x4's do for 1.70 um, and the refusal names the rule and the strap but not the twig.

@@ -470,19 +470,22 @@ def test_bridge_stays_over_its_notch():
 
 
 @pytest.mark.parametrize("old, new, refused", [
-    ("PHV_W280_F2", "PHV_W284_F2", None),
-    ("PHV_W280_F2", "PHV_W286_F2", "li.3 (170 nm) from mp2 source locali to VPWR locali rail of one net"),
-    ("NHV_W114_F2", "NHV_W114_F2", None),
-    ("NHV_W114_F2", "NHV_W116_F2", "li.3 (170 nm) from VGND locali rail to mn2 source locali of one net"),
+    ("PHV_W280_F2", "PHV_W300_F2", None),
+    ("PHV_W280_F2", "PHV_W302_F2", "li.3 (170 nm) from VGND locali rail to mn2 source locali of one net"),
+    ("NHV_W114_F2", "NHV_W122_F2", None),
+    ("NHV_W114_F2", "NHV_W124_F2", "li.3 (170 nm) from VGND locali rail to mn2 source locali of one net"),
 ])
 def test_widest_fingers_whose_source_strap_keeps_off_the_rail(old, new, refused):
-    # fingers of 1.42 um (p-channel, flipped) and 0.57 um (n-channel) leave li.3 to the rail, and
-    # one hundredth more leaves 5 nm less
+    # the devices move within their bands, so fingers of 1.50 um (p-channel, flipped) and 0.61 um
+    # (n-channel) leave li.3 between the n-channel source strap and its rail, and one hundredth
+    # more a finger leaves 10 nm less
     cell = edited(CASES / "sky130_buf4_f2.sticks", (old, new))
     if refused is None:
-        compact(cell)
+        result = compact(cell)
+        straps = [box for kind, box in result.drawing.paint if kind == "locali" and box[2] - box[0] > 1000]
+        assert all(box[1] >= t.LI_RAIL_HALF + rule("li.3") or box[1] <= t.LI_RAIL_HALF for box in straps)
     else:
-        with pytest.raises(CompactError, match="cycle of \\+5 nm") as error:
+        with pytest.raises(CompactError, match="cycle of \\+10 nm") as error:
             compact(cell)
         assert refused in str(error.value)
 

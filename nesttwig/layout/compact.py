@@ -2,7 +2,8 @@
 
 Every component and twig vertex is a node with an x and a y, and every shape hangs off nodes at
 fixed offsets, so each rule of the table between two shapes becomes a difference constraint. The
-template fixes y for the rails, the bands and the two device rows. One pass solves y and then one
+template fixes y for the rails and the bands, and each device stays inside its row's diffusion
+band, where a device narrower than the band may move. One pass solves y and then one
 solves x, each by longest paths from the origin over the stick diagram's own constraints, the
 twigs' straightness and the spacings between shapes that face each other in the other axis,
 ordered as the suggested places order them; a pass is solved again while its solution leaves
@@ -256,8 +257,9 @@ class _Compactor:
                         raise CompactError(f"cell {self.cell.name}: {name} is turned so that its gates run along x; "
                                            "every device of a row keeps its gates along y")
                     self.kinds[name] = "device"
-                    self.anchors[name] = {"X": (name, 0), "Y": (ORIGIN, ROWS[found.prefix])}
+                    self.anchors[name] = {"X": (name, 0), "Y": (name, 0)}
                     self.values["X"][name] = x
+                    self.values["Y"][name] = y
 
         missing = [name for name in (*RAILS, *BODIES) if self.kinds.get(name) not in ("rail", "body")]
         if missing:

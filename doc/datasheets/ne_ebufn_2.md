@@ -10,7 +10,7 @@ Our figures come from the run of `make char` (python -m nesttwig.char) on build/
 
 | Pin | Direction | Capacitance at tt_025C_3v30 (fF) | Capacitance at ss_100C_3v00 (fF) |
 |---|---|---|---|
-| A | input | 4.46 | 4.37 |
+| A | input | 4.46 | 4.38 |
 | TE_B | input | 11.3 | 11.2 |
 | Z | three-state output | 5.88 | 5.97 |
 
@@ -18,8 +18,8 @@ Our figures come from the run of `make char` (python -m nesttwig.char) on build/
 
 | Arc | Corner | Rise delay (ps) | Fall delay (ps) | Mismatch (%) | Rise transition (ps) | Fall transition (ps) | Energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Z | tt_025C_3v30 | 414.5 | 413.9 | 0.1 | 319.3 | 283.0 | 97.37 |
-| A to Z | ss_100C_3v00 | 561.3 | 571.1 | 1.7 | 441.3 | 425.0 | 79.18 |
+| A to Z | tt_025C_3v30 | 414.7 | 414.0 | 0.1 | 319.3 | 283.0 | 97.43 |
+| A to Z | ss_100C_3v00 | 561.5 | 571.2 | 1.7 | 441.3 | 425.0 | 79.23 |
 
 Energy is the internal energy from the supplies, the mean of a rising and a falling output, less leakage and less the load's C V^2 where the supply charges it.
 
@@ -29,8 +29,8 @@ An enable delay runs from the enable pin at half swing to Z at half swing, with 
 
 | Arc | Corner | Enable to high (ps) | Enable to low (ps) | Disable from low (ps) | Disable from high (ps) |
 |---|---|---|---|---|---|
-| TE_B to Z | tt_025C_3v30 | 300.9 | 348.2 | 351.8 | 296.0 |
-| TE_B to Z | ss_100C_3v00 | 405.3 | 487.8 | 398.0 | 304.2 |
+| TE_B to Z | tt_025C_3v30 | 301.0 | 348.3 | 351.9 | 296.0 |
+| TE_B to Z | ss_100C_3v00 | 405.4 | 487.9 | 398.0 | 304.3 |
 
 ## Leakage
 

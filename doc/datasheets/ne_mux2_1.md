@@ -19,12 +19,12 @@ Our figures come from the run of `make char` (python -m nesttwig.char) on build/
 
 | Arc | Corner | Rise delay (ps) | Fall delay (ps) | Mismatch (%) | Rise transition (ps) | Fall transition (ps) | Energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A0 to X | tt_025C_3v30 | 389.3 | 393.4 | 1.0 | 192.9 | 191.5 | 93.34 |
-| A1 to X | tt_025C_3v30 | 385.9 | 397.4 | 2.9 | 192.6 | 192.1 | 93.51 |
-| S to X | tt_025C_3v30 | 408.4 | 407.3 | 0.3 | 193.1 | 191.9 | 134.20 |
-| A0 to X | ss_100C_3v00 | 536.8 | 533.6 | 0.6 | 268.2 | 271.9 | 77.02 |
-| A1 to X | ss_100C_3v00 | 530.8 | 540.6 | 1.8 | 267.9 | 272.8 | 76.54 |
-| S to X | ss_100C_3v00 | 553.2 | 562.5 | 1.7 | 268.7 | 273.1 | 107.54 |
+| A0 to X | tt_025C_3v30 | 389.0 | 393.1 | 1.0 | 192.8 | 191.4 | 93.21 |
+| A1 to X | tt_025C_3v30 | 385.6 | 397.1 | 2.9 | 192.5 | 191.9 | 93.37 |
+| S to X | tt_025C_3v30 | 408.1 | 407.0 | 0.3 | 193.0 | 191.8 | 134.08 |
+| A0 to X | ss_100C_3v00 | 536.4 | 533.2 | 0.6 | 268.0 | 271.7 | 76.91 |
+| A1 to X | ss_100C_3v00 | 530.3 | 540.2 | 1.8 | 267.7 | 272.6 | 76.43 |
+| S to X | ss_100C_3v00 | 552.8 | 562.1 | 1.7 | 268.5 | 273.0 | 107.44 |
 
 Energy is the internal energy from the supplies, the mean of a rising and a falling output, less leakage and less the load's C V^2 where the supply charges it.
 
