@@ -1,31 +1,30 @@
 """Width study of one cell on its extracted netlist.
 
-Each candidate sets the finger width of some device groups. Its widths go into a copy of the
-cell's stick file (in the component names) and of its CDL (in the device lines), and the copy is
-compacted, held to its constraints, streamed and extracted by `signoff extract` in the
-candidate's own folder. The suggested places of a stick file fit its drawn widths, and a width
-that moves a strap past them can make the copy fail to compact, so a candidate may carry edits of
-the stick text, which the table lists. The cell's specification bench then runs at its three loads and both
-corners. The table gives the signed mismatch, 100 (t_rise - t_fall) / mean, so a positive figure
-is a slow rising edge.
+Each candidate sets the finger width of some device groups, the width groups of the cell's size
+file (nesttwig/size). Its widths go into a copy of the cell's stick file (in the component names)
+and of its CDL (in the device lines), and the copy is compacted, held to its constraints, streamed
+and extracted by `signoff extract` in the candidate's own folder. The suggested places of a stick
+file fit its drawn widths, and a width that moves a strap past them can make the copy fail to
+compact, so a candidate may carry edits of the stick text, which the table lists. The cell's
+specification bench then runs at its three loads and both corners. The table gives the signed
+mismatch, 100 (t_rise - t_fall) / mean, so a positive figure is a slow rising edge.
 
 Usage, from the project's root after `make cells`:
     .venv/bin/python studies/widths.py CELL [--workers N] [--report FILE]
 """
 
 import argparse
-import re
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from nesttwig import size as sizes
 from nesttwig.char import bench
 from nesttwig.char.spice import read_corners
 from nesttwig.layout import build, compact, magread
-from nesttwig.sticks import read, read_file, write
-from nesttwig.sticks.model import ComponentGroup
+from nesttwig.sticks import read_file
 from nesttwig.tech import template as t
 from nesttwig.tech.sky130 import SKY130
 
@@ -47,15 +46,6 @@ class StudyError(Exception):
 
 
 @dataclass(frozen=True)
-class Group:
-    """Devices whose fingers share one width: their stick components and their CDL device lines."""
-    prefix: str             # NHV or PHV
-    fingers: int
-    components: tuple
-    devices: tuple
-
-
-@dataclass(frozen=True)
 class Candidate:
     widths: dict            # group: finger width in hundredths
     edits: tuple = ()       # (old, new) replacements in the stick text, each found once
@@ -64,11 +54,22 @@ class Candidate:
 
 @dataclass(frozen=True)
 class Study:
+    cell: str
     bench: str
     loads: tuple            # fF
-    groups: dict            # name: Group
-    drawn: dict             # name: finger width in hundredths, as the stick file has it
     candidates: tuple       # Candidate, ..., the drawn widths first
+
+    @property
+    def size(self):
+        try:
+            return sizes.load(self.cell)
+        except sizes.SizeError as error:
+            raise StudyError(str(error)) from None
+
+    @property
+    def drawn(self):
+        """Each group's finger width in hundredths, as the stick file has it."""
+        return {name: group.width for name, group in self.size.groups.items()}
 
 
 # ne_buf_4: the forms of tests/cases/sky130_buf4_x4.sticks for wider p-channel fingers, and the
@@ -81,15 +82,9 @@ NO_GROUND_NOTCH = (("li1: VGND = mn2.source ground_left ground_right VGND;", "li
 
 STUDIES = {
     "ne_buf_4": Study(
+        cell="ne_buf_4",
         bench="benches/buf_4.sp",
         loads=(20, 60, 180),
-        groups={
-            "n1": Group("NHV", 1, ("mn1",), ("MN0",)),
-            "p1": Group("PHV", 1, ("mp1",), ("MP0",)),
-            "n2": Group("NHV", 4, ("mn2",), ("MN1", "MN2", "MN3", "MN4")),
-            "p2": Group("PHV", 4, ("mp2",), ("MP1", "MP2", "MP3", "MP4")),
-        },
-        drawn={"n1": 65, "p1": 170, "n2": 65, "p2": 150},
         candidates=(
             Candidate({"n1": 65, "p1": 170, "n2": 65, "p2": 150}),
             Candidate({"n1": 65, "p1": 170, "n2": 65, "p2": 170}, FULL_COLUMN, "power points at 794 and a poly bar between the gate bars"),
@@ -103,15 +98,9 @@ STUDIES = {
         ),
     ),
     "ne_ebufn_2": Study(
+        cell="ne_ebufn_2",
         bench="benches/ebufn_2.sp",
         loads=(10, 30, 90),
-        groups={
-            "ni": Group("NHV", 1, ("mna", "mnt"), ("MNA", "MNT")),
-            "pi": Group("PHV", 1, ("mpa", "mpt"), ("MPA", "MPT")),
-            "ns": Group("NHV", 1, ("ne1", "nd1", "nd2", "ne2"), ("MNE1", "MND1", "MND2", "MNE2")),
-            "ps": Group("PHV", 1, ("pe1", "pd1", "pd2", "pe2"), ("MPE1", "MPD1", "MPD2", "MPE2")),
-        },
-        drawn={"ni": 59, "pi": 168, "ns": 62, "ps": 168},
         candidates=(
             Candidate({"ni": 59, "pi": 168, "ns": 62, "ps": 168}),
             Candidate({"ni": 65, "pi": 168, "ns": 65, "ps": 168}),
@@ -134,58 +123,37 @@ STUDIES = {
 }
 
 
-def component_type(group, finger, length=50):
-    total = finger * group.fingers
-    return f"{group.prefix}_W{total:03d}" + (f"_L{length:03d}" if length != 50 else "") + (
-        f"_F{group.fingers}" if group.fingers > 1 else "")
+def point(size, widths):
+    """The drawn point with each named group at its finger width."""
+    unknown = sorted(set(widths) - set(size.groups))
+    if unknown:
+        raise StudyError(f"{size.cell} has no width group {', '.join(unknown)}")
+    return size.drawn() | {name: (finger, size.groups[name].step) for name, finger in widths.items()}
 
 
-def variant_sticks(text, cell, study, widths, edits=()):
+# Candidates may pass the size file's ceilings, since their stick edits move them, so the points
+# are held to the part's limits only.
+def variant_sticks(text, study, widths, edits=()):
     """The stick file, edited, with each group's components renamed to their new type."""
+    cell = study.cell
     for old, new in edits:
         if text.count(old) != 1:
             raise StudyError(f"{cell}: the edit of {old!r} finds it {text.count(old)} times, not once")
         text = text.replace(old, new)
-    cells = read(text, SKY130)
-    top = next((found for found in cells if found.name == cell), None)
-    if top is None:
-        raise StudyError(f"no CELL {cell} in its stick file")
-    types = {}
-    for name, finger in widths.items():
-        for component in study.groups[name].components:
-            types[component] = component_type(study.groups[name], finger)
-    seen = set()
-    groups = []
-    for group in top.groups:
-        kept = [component for component in group.components if component.name not in types]
-        if kept:
-            groups.append(ComponentGroup(group.type, group.params, kept, group.place))
-        for component in group.components:
-            if component.name in types:
-                if not SKY130.knows(group.type):
-                    raise StudyError(f"{cell}: {component.name} is a {group.type}, not a device")
-                seen.add(component.name)
-                groups.append(ComponentGroup(types[component.name], group.params, [component], group.place))
-    missing = sorted(set(types) - seen)
-    if missing:
-        raise StudyError(f"{cell}: no component {', '.join(missing)} in the stick file")
-    top.groups = groups
-    return write(cells)
+    size = study.size
+    try:
+        return sizes.sticks(size, point(size, widths), text, bounded=False)
+    except sizes.SizeError as error:
+        raise StudyError(f"{cell}: {error}") from None
 
 
 def variant_cdl(text, study, widths):
     """The CDL with each group's device lines at the new finger width."""
-    lines = text.split("\n")
-    for name, finger in widths.items():
-        for device in study.groups[name].devices:
-            found = [index for index, line in enumerate(lines) if line.split()[:1] == [device]]
-            if len(found) != 1:
-                raise StudyError(f"the CDL has {len(found)} device lines named {device}, not one")
-            line, count = re.subn(r"\bw=\S+", f"w={finger / 100:g}", lines[found[0]])
-            if count != 1:
-                raise StudyError(f"the CDL line of {device} has no single w=")
-            lines[found[0]] = line
-    return "\n".join(lines)
+    size = study.size
+    try:
+        return sizes.cdl(size, point(size, widths), text, bounded=False)
+    except sizes.SizeError as error:
+        raise StudyError(f"{study.cell}: {error}") from None
 
 
 def label(widths):
@@ -203,7 +171,7 @@ def run_candidate(cell, candidate, folder):
     folder = Path(folder)
     (folder / "cells").mkdir(parents=True, exist_ok=True)
     sticks = folder / "cells" / f"{cell}.sticks"
-    sticks.write_text(variant_sticks((ROOT / "cells" / cell / f"{cell}.sticks").read_text(), cell, study, widths,
+    sticks.write_text(variant_sticks((ROOT / "cells" / cell / f"{cell}.sticks").read_text(), study, widths,
                                      candidate.edits))
     cdl = folder / "cells" / f"{cell}.cdl"
     cdl.write_text(variant_cdl((ROOT / "cells" / cell / f"{cell}.cdl").read_text(), study, widths))

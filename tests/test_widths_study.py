@@ -1,5 +1,7 @@
 """The width study's copies of a stick file and a CDL, its table, and one candidate built and benched."""
 
+import dataclasses
+
 import pytest
 
 from conftest import CASES, ROOT, extracted, load_study
@@ -17,7 +19,7 @@ def buffer(widths):
 
 def test_variant_renames_only_the_group(widths, buffer):
     text = (ROOT / "cells/ne_buf_4/ne_buf_4.sticks").read_text()
-    lines = widths.variant_sticks(text, "ne_buf_4", buffer, {"p2": 140, "n1": 50}).splitlines()
+    lines = widths.variant_sticks(text, buffer, {"p2": 140, "n1": 50}).splitlines()
     assert any(line.strip() == "PHV_W560_F4: mp2 M 0 -1 700,549;" for line in lines)
     assert any(line.strip() == "NHV_W050: mn1 144,180;" for line in lines)
     assert any(line.strip() == "NHV_W260_F4: mn2 700,180;" for line in lines)
@@ -30,27 +32,39 @@ def test_variant_cdl_sets_each_finger(widths, buffer):
     assert [line.split()[0] for line in lines if "w=1.7 " in line] == ["MP0"]
 
 
+def test_variant_past_the_size_files_ceiling_is_written(widths, buffer):
+    text = (ROOT / "cells/ne_buf_4/ne_buf_4.sticks").read_text()
+    assert "PHV_W680_F4: mp2 M 0 -1 700,549;" in widths.variant_sticks(text, buffer, {"p2": 170})
+
+
 def test_variant_of_a_group_that_the_file_lacks_fails(widths, buffer):
-    text = (CASES / "sky130_buf4_x4.sticks").read_text().replace("mp2", "mpx")
+    text = (ROOT / "cells/ne_buf_4/ne_buf_4.sticks").read_text().replace("mp2", "mpx")
     with pytest.raises(widths.StudyError, match="no component mp2"):
-        widths.variant_sticks(text, "sky130_buf4_x4", buffer, {"p2": 140})
+        widths.variant_sticks(text, buffer, {"p2": 140})
 
 
 def test_variant_of_a_missing_cell_fails(widths, buffer):
     with pytest.raises(widths.StudyError, match="no CELL ne_buf_4"):
-        widths.variant_sticks((CASES / "sky130_buf4_x4.sticks").read_text(), "ne_buf_4", buffer, {"p2": 140})
+        widths.variant_sticks((CASES / "sky130_buf4_x4.sticks").read_text(), buffer, {"p2": 140})
+
+
+def test_variant_of_an_unknown_group_fails(widths, buffer):
+    text = (ROOT / "cells/ne_buf_4/ne_buf_4.sticks").read_text()
+    with pytest.raises(widths.StudyError, match="ne_buf_4 has no width group p3"):
+        widths.variant_sticks(text, buffer, {"p3": 140})
 
 
 @pytest.mark.parametrize("edit, message", [(("no such text", "x"), "finds it 0 times"), (("NHV_W", "x"), "finds it 2 times")])
 def test_edit_must_find_its_text_once(widths, buffer, edit, message):
     text = (ROOT / "cells/ne_buf_4/ne_buf_4.sticks").read_text()
     with pytest.raises(widths.StudyError, match=message):
-        widths.variant_sticks(text, "ne_buf_4", buffer, {"p2": 140}, (edit,))
+        widths.variant_sticks(text, buffer, {"p2": 140}, (edit,))
 
 
 @pytest.mark.parametrize("text, message", [
-    ("MN1 X AB VGND VNB nfet w=0.65 l=0.5\n", "device lines named MP1, not one"),
-    ("MP1 X AB VPWR VPB pfet l=0.5\nMP2 X\nMP3 X\nMP4 X\n", "no single w="),
+    ("MN1 X AB VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.65 l=0.5\n", "unparsed line 'MN1"),
+    (".SUBCKT ne_buf_4 A X\nMP1 X AB VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 l=0.5\n.ENDS\n", "MP1 has no w="),
+    (".SUBCKT ne_buf_4 A X\n.ENDS\n", "no device MN0 in the CDL of ne_buf_4"),
 ])
 def test_garbled_cdl_fails(widths, buffer, text, message):
     with pytest.raises(widths.StudyError, match=message):
@@ -73,8 +87,7 @@ def test_worst_takes_the_largest_size_in_both_orders(widths):
 
 
 def test_first_candidate_must_be_the_drawn_widths(widths, buffer, monkeypatch):
-    monkeypatch.setitem(widths.STUDIES, "ne_buf_4", buffer.__class__(
-        buffer.bench, buffer.loads, buffer.groups, buffer.drawn, buffer.candidates[1:]))
+    monkeypatch.setitem(widths.STUDIES, "ne_buf_4", dataclasses.replace(buffer, candidates=buffer.candidates[1:]))
     with pytest.raises(widths.StudyError, match="must be the drawn widths"):
         widths.run_study("ne_buf_4", 1)
 
