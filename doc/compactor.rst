@@ -338,10 +338,10 @@ Limits
 
 - An instance is placed only as N 1 0 or M 0 1 and at Y = 0, and the parent's twigs reach it only
   through its connectors. Its diffusion can't be shared with the parent's devices.
-- Two devices of different widths can't share a contact column. Their cuts differ in length and
-  would overlap without being one cut, which licon.2 forbids, and the wider diffusion would reach
-  under the narrower device's poly (poly.4). The compactor reports such a cell as infeasible,
-  and a width step needs a column that the part does not draw yet.
+- Two devices share a column only through a diffusion twig between their end columns, where the
+  diffusion may step from one width to the other (doc/technology.rst). Columns that the
+  suggested places put on each other without such a twig are tied as one cut and must be of one
+  width.
 - A device of several fingers has a source strap, and a strap that stands closer than li.3 to
   its li1 rail is a notch. A device narrower than its band moves away from the rail, so in
   sky130_buf4_f2.sticks two-finger devices compact up to 0.61 um (n-channel) and 1.50 um
@@ -362,11 +362,12 @@ Limits
   for shapes that may merge is made on them too. A suggestion that puts a contact above a
   device's li1 where it should stand beside it can make a feasible cell infeasible, so
   suggestions must show the intended topology.
-- For the same reason a stick file compacts over a range of widths around those it was drawn
-  for. The width study (doc/cells.rst) found ne_buf_4's drawing refused at p-channel fingers of
-  1.40 and 1.30 um, where the drain straps of the two rows no longer merge in the gap, and wider
-  fingers need the twigs of sky130_buf4_x4.sticks. ne_ebufn_2's drawing is refused at p-channel
-  widths from 1.16 to 1.22 um and above 1.68 um.
+- For the same reason a stick file does not compact at every width of its size file's box.
+  With each group alone at every hundredth a finger and the others as drawn, ne_buf_4's p2 is
+  refused from 1.31 to 1.47 um, where the drain straps of the two rows no longer merge in the
+  gap, and above 1.60 um; ne_mux2_1's transmission gate is refused at n-channel widths under
+  0.65 um and at p-channel widths from 1.39 to 1.49 um; and ne_ebufn_2's p-channel groups at
+  1.70 um. Every other group compacts over its whole box (doc/size_files.rst).
 - The choice between touching and keeping the rule is made once for each pair. A pair that a
   poly jog brings beside one gate and diagonally near another can be refused although another
   drawing of it might be legal; the second probe met one such cell and did not build it.

@@ -240,19 +240,20 @@ the drawn width. We found it by compacting each group alone at every hundredth f
 column. ne_buf_4's p2 is refused from 1.61 um on, where the gate poly of its two output devices,
 one net, comes closer than poly.2 in y (studies/widths.py carries edits of the stick text for
 wider fingers). ne_ebufn_2's p-channel groups are refused at 1.70 um, where the enable gates' poly
-over the top of the row comes closer than poly.4 to the diffusion. The compactor is still being
-improved, so these ceilings can move. tests/test_size_files.py compacts every group at its
+over the top of the row comes closer than poly.4 to the diffusion. Work on the compactor can move
+these ceilings. tests/test_size_files.py compacts every group at its
 greatest and holds one hundredth more to a refusal that names the ceiling rule, so a ceiling that
 moves fails that test until the size file follows it.
 
-The box is wider than what compacts today. In the same scan ne_mux2_1's input inverter and
-transmission gate compact only at their drawn widths, mostly refused under licon.2 in the drain
-column that they share, and ne_buf_4's p2 is refused from 1.31 to 1.47 um under li.3, poly.4 and
-poly.2. Many groups are refused at a length step of their own, because a longer gate moves the
-device's columns off the line that its twigs share with a device of another group. ne_inv_1
-compacts with both of its groups at step 4, while the other three cells with every group at step 4
-do not. The sizing loop must therefore take a refusal of the compactor as a point outside the
-cell.
+The box is wider than what compacts today. In the same scan, on the compactor with width steps,
+ne_buf_4's p2 is refused from 1.31 to 1.47 um under li.3, poly.4 and poly.2, ne_mux2_1's
+transmission gate at n-channel widths under 0.65 um (li.3 between the select inverter's source
+and the S twig) and at p-channel widths from 1.39 to 1.49 um, and every other group compacts over
+its whole width range. Many groups are refused at a length step of their own, because a longer
+gate moves the device's columns off the line that its twigs share with a device of another
+group. ne_inv_1 compacts with both of its groups at step 4, while the other three cells with
+every group at step 4 do not. The sizing loop must therefore take a refusal of the compactor as a
+point outside the cell.
 
 Tests
 -----

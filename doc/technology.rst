@@ -96,6 +96,59 @@ checker's ``reach`` refuses the diffusion twig to the middle device's drain. The
 reached by the colours of the layers they join: NDC by ndiff and li1, PDC by pdiff and li1, PC
 by poly and li1, MC by li1 and met1.
 
+Shared columns and width steps
+------------------------------
+
+Two devices share a contact column when a diffusion twig joins the end column of one to the end
+column of the other (``ndiff: = mn.drain tn.source;`` in ne_mux2_1's data path). At equal finger
+widths the two columns stand on each other and their cuts are one. When the widths differ, the
+wider device's column takes the narrower device's cut, at the narrower device's y, so that the
+column's cuts fit the narrower device, and the diffusion steps from one width to the other inside
+the column. The x pass then moves the two columns apart by what the rules ask:
+
+.. code-block:: text
+
+          wide gate           narrow gate
+          :   :               :   :
+      ====:===:=========+     :   :
+          :   :  +----+ |     :   :
+          :   :  | cc | |=====:===:=====
+          :   :  | cc | |     :   :
+          :   :  +----+ |=====:===:=====
+      ====:===:=========+     :   :
+              |<-- a -->|< b >|
+
+      ==== diffusion edges; cc the cuts of both columns, one contact area as long as the
+      narrower device's cuts
+      a: at least poly.7 from the wider gate to the end of the wider diffusion
+      b: at least poly.4 from that end to the narrower gate's poly
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Value
+     - Where it holds
+   * - licon.11
+     - 0.055 um
+     - each cut to the gate of its own device and to the other device's gate
+   * - poly.7
+     - 0.25 um
+     - the wider diffusion past the wider device's gate, as in any column
+   * - poly.4
+     - 0.075 um
+     - the wider diffusion's end to the narrower device's gate poly, which reaches past the
+       narrower diffusion by poly.8
+   * - licon.5c, licon.5a
+     - 0.06 um, 0.04 um
+     - the narrower diffusion around both cuts
+
+At L = 0.50 um poly.4 sets the step: the two column centres stand 0.08 um apart, the gates
+0.36 um rather than 0.28 um, and the two cuts overlap into one contact area, in which Magic places
+its cuts. tests/cases/sky130_width_step.sticks is ne_mux2_1 with 1.20 um p-channel transmission
+gates beside 1.70 um input inverters, and tests/cases/sky130_mux2_shared_out.sticks shares a
+source column between the 1.70 um select inverter and the 1.58 um output inverter.
+
 Orientations
 ------------
 

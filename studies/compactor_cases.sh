@@ -11,7 +11,7 @@ cases="sky130_two_inverters sky130_inverter_gate sky130_three_fingers sky130_dif
        sky130_stacked_pc_mc sky130_mux2_tg sky130_pc_edge sky130_four_fingers sky130_turn_inv sky130_turn_nor2
        sky130_contact_between sky130_nand3_pcs sky130_pin_far sky130_wide_twigs sky130_poly_top sky130_tied_pcs
        sky130_corner_drift sky130_mux2 sky130_tinv sky130_buf4_f2 sky130_buf4_f3 sky130_buf4_shared sky130_buf4_f4
-       sky130_buf4_x4 sky130_nested_buffer sky130_mux2_w170_path"
+       sky130_buf4_x4 sky130_nested_buffer sky130_mux2_w170_path sky130_width_step sky130_mux2_shared_out"
 rm -rf "$study"
 mkdir -p "$study/signoff" "$study/cdl"
 for name in $cases; do

@@ -55,6 +55,12 @@ THREE_STATE = ROOT / "cells" / "ne_ebufn_2" / "ne_ebufn_2.sticks"
 FEASIBLE["ne_ebufn_2"] = (THREE_STATE, ())
 WIDTHS["ne_ebufn_2"] = 14 * t.SITE
 
+# drain and source columns shared by devices of two widths, where the diffusion steps
+FEASIBLE["sky130_width_step"] = (CASES / "sky130_width_step.sticks", ())
+WIDTHS["sky130_width_step"] = 18 * t.SITE
+FEASIBLE["sky130_mux2_shared_out"] = (CASES / "sky130_mux2_shared_out.sticks", ())
+WIDTHS["sky130_mux2_shared_out"] = 15 * t.SITE
+
 SUPPLIES = "CONNECTOR (power): VPWR 0,814, VPB 0,814; CONNECTOR (ground): VGND 0,0, VNB 0,0;"
 
 
@@ -257,7 +263,14 @@ def test_drawing_holds_every_component_at_its_place(name):
         for component in group.components:
             x, y = result.places[component.name]
             for layer, box in SKY130.shapes(group.type, component.orientation):
-                assert (layer, (box[0] + x, box[1] + y, box[2] + x, box[3] + y)) in painted, (component.name, layer)
+                placed = (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
+                if layer in ("mvndc", "mvpdc") and (layer, placed) not in painted:
+                    # a column shared with a narrower device takes that device's shorter cut
+                    assert any(kind == layer and found[0] == placed[0] and found[2] == placed[2]
+                               and placed[1] < found[1] < found[3] < placed[3] for kind, found in painted), \
+                        (component.name, layer)
+                    continue
+                assert (layer, placed) in painted, (component.name, layer)
 
 
 # cells that can't be compacted
@@ -361,11 +374,18 @@ def test_cut_off_layout_fails(inverter_mag, tmp_path):
         build.check_layout("ne_inv_1", path)
 
 
-def test_shared_column_of_unequal_devices_is_refused():
-    # the cuts of a 0.65 um and a 0.42 um device differ in length, so the column can't be one cut
+def test_shared_column_of_unequal_devices_steps():
+    # the 0.65 um device's drain column takes the 0.42 um device's cut, and the wider diffusion
+    # ends poly.4 short of the narrower device's gate
     cell = edited(INVERTER_GATE, ("NHV_W065: mn 144,180, mt 300,180;", "NHV_W065: mn 144,180;\nNHV_W042: mt 300,180;"))
-    with pytest.raises(CompactError, match=r"licon.2 \(170 nm\) from mn drain mvndc to mt source mvndc"):
-        compact(cell)
+    result = compact(cell)
+    cuts = shapes_of(result.drawing, "mvndc")
+    narrow = [box for box in cuts if box[3] - box[1] == 420 - 2 * rule("licon.5c")]
+    drain, source = sorted(narrow)[:2]
+    assert source[0] - drain[0] == 80 and drain[1:4:2] == source[1:4:2]
+    mt_gate = result.places["mt"][0] - 5 * 50
+    mn_diffusion = max(box[2] for box in shapes_of(result.drawing, "mvndiff") if box[3] - box[1] == 650)
+    assert mt_gate - mn_diffusion >= rule("poly.4")
 
 
 # the probe's findings
@@ -407,7 +427,6 @@ def test_ndc_pad_is_tall_enough_for_hvntm():
     ("sky130_corner_li1", "li.3 (170 nm) from li1 twig at 19:1 to li1 twig at 20:1 of one net"),
     ("sky130_poly_top3", "poly twig at 17:1 stays below y = 3810 nm"),
     ("sky130_mux2_w170", "licon.14 (190 nm) from mn0 diffusion to pb0 pc"),
-    ("sky130_mux2_shared_out", "licon.2 (170 nm) from msp source mvpdc to mxp source mvpdc"),
 ])
 def test_probed_cell_that_is_refused(name, message):
     with pytest.raises(CompactError) as error:

@@ -48,11 +48,17 @@ def test_nested_component_is_named_by_its_cell():
     assert types["mp"] == types["tp"] == "PHV_W150" and result.width == 16 * t.SITE
 
 
-# listed miss: the input inverter and the transmission gate share their drain column, which a
-# width step would let them do at two widths
-@pytest.mark.xfail(strict=True, reason="no width step yet: licon.2 between the two cuts of the shared column")
-def test_inverter_narrower_than_its_transmission_gate():
-    compact(cell(MUX), {("ne_mux2_1_path", "mn"): "NHV_W050"})
+# width steps: the input inverter and the transmission gate share their drain column
+
+@pytest.mark.parametrize("component, kind, layer, narrow", [
+    ("mn", "NHV_W050", "mvndc", 500), ("tp", "PHV_W120", "mvpdc", 1200), ("mp", "PHV_W120", "mvpdc", 1200)])
+def test_narrower_device_on_either_side_of_a_shared_column(component, kind, layer, narrow):
+    result = compact(cell(MUX), {("ne_mux2_1_path", component): kind})
+    assert held(result) == []
+    cuts = sorted(box for found, box in result.drawing.paint if found == layer and box[3] - box[1] == narrow - 120)
+    # each data path's shared column holds two cuts of the narrower device's length, 80 nm apart
+    pairs = [(first, second) for first, second in zip(cuts, cuts[1:]) if second[0] - first[0] == 80]
+    assert len(pairs) == 2
 
 
 @pytest.mark.parametrize("types, message", [

@@ -133,6 +133,7 @@ class Vertex:
     anchor: dict        # axis: (node, offset in nm)
     what: str
     written: tuple      # (x, y) in nm in the places of the file, at the drawn widths and lengths
+    terminal: tuple = None      # (device, connector) of a device's connector
 
 
 @dataclass
@@ -224,11 +225,16 @@ class _Compactor:
 
         self._components()
         self._twigs()
+        self.steps = self._steps()
+        self.step_ends = [{wide[:2], narrow[:2]} for wide, narrow in self.steps.items()]
+        self.stepped = set()    # pairs of column cuts of a width step, by id
+        self.column_cuts = {}   # (device, terminal, x offset): the cut of that column
         self._join_blocks()
         if self.nets.find(("net", "VGND")) == self.nets.find(("net", "VPWR")):
             raise CompactError(f"cell {self.cell.name}: its twigs join VGND and VPWR")
         self._constraints()
         self._shapes()
+        self._step_cuts()
         self._ties()
 
     # components
@@ -342,7 +348,7 @@ class _Compactor:
             x_node, x_offset = self.anchors[name]["X"]
             y_node, y_offset = self.anchors[name]["Y"]
             return (Vertex({"X": (x_node, x_offset + dx), "Y": (y_node, y_offset + dy)}, f"{name}.{connector}",
-                           (x + wx, y + wy)),
+                           (x + wx, y + wy), (name, connector)),
                     ("terminal", name, connector))
         return Vertex(self.anchors[name], name, (x, y)), (("net", name) if kind in ("pin", "port") else name)
 
@@ -490,14 +496,67 @@ class _Compactor:
             if terminal == "diffusion":
                 self.own[name] = self._rigid(layer, box, name, self.anchors[name], None, f"{name} diffusion",
                                              group=self.diffusion.find(name))
+                continue
+            net = self.nets.find(("terminal", name, terminal))
+            centre = (box[0] + box[2]) // 2
+            narrow = self.steps.get((name, terminal, centre)) if layer in CUTS else None
+            if narrow is not None and device(self.groups[narrow[0]].type).finger == device(group.type).finger:
+                narrow = None
+            if narrow is None:
+                shape = self._rigid(layer, box, name, self.anchors[name], net, f"{name} {terminal} {layer}")
             else:
-                net = self.nets.find(("terminal", name, terminal))
-                self._rigid(layer, box, name, self.anchors[name], net, f"{name} {terminal} {layer}")
+                shape = self._narrowed(layer, box, name, net, terminal, narrow)
+            if layer in CUTS:
+                self.column_cuts[(name, terminal, centre)] = shape
         gate = self.nets.find(("terminal", name, "gate"))
         self.gated.setdefault(gate, []).append(name)
         move = turn(orientation)
         self.channels[name] = [self._rigid("gate", turned_box(move, box), name, self.anchors[name], gate, f"{name} gate")
                                for box in device(group.type).channels()]
+
+    def _steps(self):
+        """Columns that a diffusion twig shares between two devices: (wider device, terminal,
+        column's x offset) to (narrower device, terminal, its column's x offset). Two columns of one
+        width stand on each other unless a step elsewhere moves one of them."""
+        found = {}
+        for twig in self.cell.twigs:
+            if twig.color not in ("ndiff", "pdiff"):
+                continue
+            ends = [entry for entry in twig.path if isinstance(entry, Reference)]
+            for first, second in zip(ends, ends[1:]):
+                if first.component == second.component or any(
+                        self.kinds.get(end.component) != "device" or end.connector not in ("source", "drain")
+                        for end in (first, second)):
+                    continue
+                widths = [device(self.groups[end.component].type).finger for end in (first, second)]
+                wide, narrow = (first, second) if widths[0] >= widths[1] else (second, first)
+                columns = []
+                for end in (wide, narrow):
+                    dx, _ = SKY130.places(self.groups[end.component].type,
+                                          self.component(end.component).orientation)[end.connector]
+                    columns.append((end.component, end.connector, dx))
+                found[columns[0]] = columns[1]
+        return found
+
+    def _narrowed(self, layer, box, name, net, terminal, narrow):
+        """The cut of a wide device's column that it shares with a narrower one: as tall as the
+        narrow device's cut, at the narrow device's y, so that the diffusion steps inside the column."""
+        other, _, _ = narrow
+        half = device(self.groups[other].type).finger * 5 - rule("licon.5c")
+        node, offset = self.anchors[other]["Y"]
+        shape = Shape(layer, {"X": (name, box[0]), "Y": (node, offset - half)},
+                      {"X": (name, box[2]), "Y": (node, offset + half)}, name, net, None,
+                      f"{name} {terminal} {layer} at the width step to {other}")
+        self.shapes.append(shape)
+        return shape
+
+    def _step_cuts(self):
+        """The two cuts of a width step make one contact area: they may overlap or touch, or keep
+        licon.2 apart, but are never tied to one place."""
+        for wide, narrow in self.steps.items():
+            pair = (self.column_cuts[wide], self.column_cuts[narrow])
+            self.stepped.add((id(pair[0]), id(pair[1])))
+            self.stepped.add((id(pair[1]), id(pair[0])))
 
     def _contact(self, name):
         net = self.nets.find(name)
@@ -525,6 +584,12 @@ class _Compactor:
             self.bent.append(f"the {where} from {first.what} to {second.what}")
             return
         text = f"the {where} keeps {first.what} and {second.what}"
+
+        # the two columns of a width step stand apart in x by what the step needs
+        if same["X"] and {first.terminal, second.terminal} in self.step_ends:
+            same["X"] = False
+            for vertex, place in zip((first, second), suggested):
+                place["X"] = self.file_places[vertex.terminal[0]][0]
         for axis in AXES:
             if same[axis]:
                 self.equal(axis, first.anchor[axis], second.anchor[axis], f"{text} in line")
@@ -554,6 +619,8 @@ class _Compactor:
             for second in cuts[index + 1:]:
                 if first.owner == second.owner or first.layer != second.layer or first.net != second.net:
                     continue
+                if (id(first), id(second)) in self.stepped:
+                    continue
                 if all(self.span(first, axis) == self.span(second, axis) for axis in AXES):
                     self.tied.add((id(first), id(second)))
                     self.tied.add((id(second), id(first)))
@@ -571,10 +638,12 @@ class _Compactor:
         return self.at(shape.low[axis], axis), self.at(shape.high[axis], axis)
 
     def joined(self, first, second):
-        """True for two shapes of one layer that may merge: conductors of one net, or diffusion
-        of one group."""
+        """True for two shapes of one layer that may merge: conductors of one net, diffusion of
+        one group, or the two cuts of a width step."""
         if first.layer != second.layer:
             return False
+        if (id(first), id(second)) in self.stepped:
+            return True
         if first.layer in CONDUCTORS:
             return first.net == second.net
         return first.layer in DIFFUSIONS and first.group == second.group
