@@ -280,11 +280,10 @@ names the rule, and draws the others so that signoff passes them.
      - cells that the compactor refuses, each comment saying why
 
 Compaction time gives each case's width and compaction time, with ne_inv_1 beside the width that
-its generator drew. studies/compactor_cases.sh builds the 32 cases that can be compacted, with
+its generator drew. studies/compactor_cases.sh builds the 34 cases that can be compacted, with
 their hand-written CDL in tests/cases, and runs signoff's drc, abutment, lvs, pex and lef on them
-beside the tap cell. On the tree of commit 01246ca all five passed, so the part's shapes of
-devices of two, three and four fingers have passed drc and lvs, in cases and not yet in a
-library cell. The same study failed abutment on hvntm.2 when sky130_nested_buffer first joined
+beside the tap cell. On the tree of commit 2c040b1 all five passed for every case, the two width
+steps (sky130_width_step and sky130_mux2_shared_out) among them. The same study failed abutment on hvntm.2 when sky130_nested_buffer first joined
 it, before the n-diffusion insets were kept out of their window (Rules above).
 tests/test_compact.py holds the compactor's tests and tests/test_magread.py the reader's.
 
