@@ -274,9 +274,12 @@ names the rule, and draws the others so that signoff passes them.
      - an inverter of a nested cell placed twice, the second mirrored
    * - sky130_mux2_w170_path.sticks
      - ne_mux2_1 drawn flat, with path 1 mirrored by hand, whose drawing must equal the nested one
+   * - sky130_width_step.sticks, sky130_mux2_shared_out.sticks
+     - width steps: ne_mux2_1 with narrower transmission gates, and a multiplexer whose select and
+       output inverters of two widths share a source column (15 sites)
    * - sky130_diff_across_gate.sticks, sky130_narrow_poly.sticks, sky130_mc_on_vgnd.sticks,
        sky130_poly_to_pin.sticks, sky130_short_rails.sticks, sky130_corner_li1.sticks,
-       sky130_poly_top3.sticks, sky130_mux2_w170.sticks, sky130_mux2_shared_out.sticks
+       sky130_poly_top3.sticks, sky130_mux2_w170.sticks
      - cells that the compactor refuses, each comment saying why
 
 Compaction time gives each case's width and compaction time, with ne_inv_1 beside the width that
