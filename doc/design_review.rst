@@ -451,3 +451,52 @@ their width studies, and rows 29 to 32 from the first routing of the bus selecto
        again, in at most four rounds shared with the n-diffusion insets.
      - tests/test_fuzz_finds.py with tests/cases/sky130_right_tied.sticks, and the compactor's
        fuzz (doc/compactor.rst).
+   * - 39
+     - A candidate off the drawn widths had no CDL of its own.
+     - A worker's layout of ne_inv_1 with Wp 1.20 um beside a CDL that keeps 1.70 um is refused by
+       ``signoff extract``, so every candidate but the drawn one would fail. Stick names are not
+       CDL names either: ne_mux2_1's nested mn is MN0 and MN1.
+     - High
+     - Each size file's group names its stick components and its CDL devices, and one writer puts
+       a point's widths into a CDL in any folder (doc/size_files.rst).
+     - tests/test_size_files.py builds one point away from the drawn widths of every cell and runs
+       ``signoff extract`` with its own CDL, which writes the netlist, and with the drawn CDL,
+       which is refused.
+   * - 40
+     - One box for every cell would hold stick files to widths that their topology refuses.
+     - tests/cases/sky130_mux2.sticks compacts with 1.10 um p-channel transmission gates and is
+       refused above them, and ne_buf_4's output fingers are refused above 1.60 um.
+     - Medium
+     - Each cell has its own size file and bounds, least 0.42 um a finger, and a ceiling under the
+       row's widest names the rule that refuses wider devices.
+     - tests/test_size_files.py compacts each ceiling group at its greatest width and holds one
+       hundredth more to a refusal that names the ceiling rule.
+   * - 41
+     - A device stood at its row's centre whatever its width.
+     - ne_buf_4's output p-channel fingers at 1.30 um and ne_ebufn_2's p-channel devices at 1.16
+       to 1.22 um were refused, because a narrower device could not move towards the shape that it
+       must touch or clear.
+     - High
+     - A device stays inside its row's diffusion band and takes the lowest place that its rules
+       allow. The drawn cells keep their width in sites; ne_mux2_1 and ne_ebufn_2 moved some
+       devices by 10 to 60 nm and passed signoff's drc, lvs, pex and abutment again.
+     - ``signoff run signoff/ne.toml`` on the rebuilt cells, tests/test_compact.py (two-finger
+       limits of sky130_buf4_f2), and the scan in doc/size_files.rst.
+   * - 42
+     - A longer gate made straight twigs bent.
+     - The straightness of a segment was judged after a device's y had become its row's centre
+       and with the device's connectors at the candidate's length, so ne_inv_1 with mn at
+       L = 0.80 um was refused as bent, and the refusal named only the first segment.
+     - Medium
+     - Each segment is judged once, in the file's places at the drawn widths and lengths, and a
+       cell with bent segments is refused with all of them.
+     - tests/test_compact_widths.py.
+   * - 43
+     - Two devices of different widths could not share a contact column.
+     - ne_mux2_1 with its input inverter and transmission gate at two widths was refused under
+       licon.2 between the two cuts of their shared drain column.
+     - High
+     - The wider device's column takes the narrower device's cut, and the two columns move apart
+       by poly.4, 0.08 um at L = 0.50 um (doc/technology.rst).
+     - tests/test_compact.py and tests/test_compact_widths.py, and studies/compactor_cases.sh with
+       sky130_width_step and sky130_mux2_shared_out through signoff's drc, abutment and lvs.
