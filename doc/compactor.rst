@@ -282,7 +282,7 @@ names the rule, and draws the others so that signoff passes them.
        sky130_poly_top3.sticks, sky130_mux2_w170.sticks
      - cells that the compactor refuses, each comment saying why
 
-Compaction time gives each case's width and compaction time, with ne_inv_1 beside the width that
+Compaction time (doc/compactor_benchmark.rst) gives each case's width and compaction time, with ne_inv_1 beside the width that
 its generator drew. studies/compactor_cases.sh builds the 34 cases that can be compacted, with
 their hand-written CDL in tests/cases, and runs signoff's drc, abutment, lvs, pex and lef on them
 beside the tap cell. On the tree of commit 2c040b1 all five passed for every case, the two width
@@ -334,6 +334,17 @@ MemoryError (5) in the template's track list for a huge width, and a statement `
 RIGHT`` that the rounding of the width to whole sites broke (2). The first three are rows 35 and
 36 of the design review. The last was new, and the compactor now holds RIGHT on the site edge
 where a statement ties it (Places, above).
+
+The benchmark's run on commit e34a70f took 2.2 times as long per compaction as its run on
+01246ca, in the median over the same 34 stick files (1.8 to 3.3 times), on the same machine with
+no other load. ne_inv_1 took 5.0 ms against 2.5 ms and ne_mux2_1 118 ms against 44 ms, and no
+compaction took more than 0.25 s. Since then the x pass runs again for the n-diffusion insets until none
+moves, where it stopped after two runs, and devices move in y within their bands.
+
+The width box study (doc/width_box.rst) compacts every compacted cell at the named points and 40
+seeded points of its size file's box and builds each point that compacts. Most points whose
+groups move apart from each other are still refused, and ne_mux2_1 with every group at 0.42 um
+fails abutment on hvntm.1. signoff/pending lists both for each cell.
 
 Limits
 ------
