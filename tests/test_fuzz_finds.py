@@ -234,3 +234,11 @@ def test_writer_refuses_a_number_the_reader_would_refuse():
         write([cell])
     cell.groups[0].components[0].point = (-(10 ** 30 - 1), 0)
     assert read(write([cell]), SKY130) == [cell]
+
+
+# a twig whose file order differs from the places of a nested cell's compacted port
+
+def test_twig_box_follows_the_order_that_its_edges_keep():
+    result = compact.compact_file(CASES / "sky130_nested_port_below.sticks")
+    assert all(box[0] < box[2] and box[1] < box[3] for _, box in result.drawing.paint)
+    assert result.places["X"][1] <= result.marks["second.Y"][1]

@@ -590,20 +590,23 @@ class _Compactor:
             same["X"] = False
             for vertex, place in zip((first, second), suggested):
                 place["X"] = self.file_places[vertex.terminal[0]][0]
+        ordered = {}
         for axis in AXES:
             if same[axis]:
                 self.equal(axis, first.anchor[axis], second.anchor[axis], f"{text} in line")
+                ordered[axis] = (first, second)
             else:
-                low, high = (first, second) if suggested[0][axis] < suggested[1][axis] else (second, first)
-                self.edge(axis, low.anchor[axis], high.anchor[axis], 0, f"{text} in order")
+                ordered[axis] = (first, second) if suggested[0][axis] < suggested[1][axis] else (second, first)
+                self.edge(axis, ordered[axis][0].anchor[axis], ordered[axis][1].anchor[axis], 0, f"{text} in order")
 
-        # the segment's box; a path ends half its width past each vertex
+        # the segment's box, in the order that the edges above keep; a path ends half its width
+        # past each vertex
         half = width // 2
         low, high = {}, {}
         for axis in AXES:
-            ordered = sorted((first, second), key=lambda vertex: self.at(vertex.anchor[axis], axis))
-            low[axis] = (ordered[0].anchor[axis][0], ordered[0].anchor[axis][1] - half)
-            high[axis] = (ordered[1].anchor[axis][0], ordered[1].anchor[axis][1] + half)
+            lower, upper = ordered[axis]
+            low[axis] = (lower.anchor[axis][0], lower.anchor[axis][1] - half)
+            high[axis] = (upper.anchor[axis][0], upper.anchor[axis][1] + half)
         layer = COLORS[twig.color][0]
         key = ("twig", index)
         net = self.nets.find(key)
