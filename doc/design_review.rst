@@ -500,3 +500,14 @@ their width studies, and rows 29 to 32 from the first routing of the bus selecto
        by poly.4, 0.08 um at L = 0.50 um (doc/technology.rst).
      - tests/test_compact.py and tests/test_compact_widths.py, and studies/compactor_cases.sh with
        sky130_width_step and sky130_mux2_shared_out through signoff's drc, abutment and lvs.
+   * - 44
+     - A twig's box could come out upside down.
+     - Once straightness and order were judged in the file's places, a twig from a nested cell's
+       port to a pin kept the file's order in its edges but took its box's order from the places
+       before the solve, where the port stands at its compacted place. A mutant of
+       sky130_nested_buffer with X moved 5 units down drew an li1 box of -25 nm, which Magic
+       refused (2 of 10,000 inputs of the compactor's fuzz on commit e34a70f).
+     - Medium
+     - The box takes the order that its edges keep.
+     - tests/test_fuzz_finds.py with tests/cases/sky130_nested_port_below.sticks, and the fuzz on
+       commit 6873781 with no fault in 10,000 inputs.
