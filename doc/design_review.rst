@@ -506,7 +506,7 @@ their width studies, and rows 29 to 32 from the first routing of the bus selecto
        port to a pin kept the file's order in its edges but took its box's order from the places
        before the solve, where the port stands at its compacted place. A mutant of
        sky130_nested_buffer with X moved 5 units down drew an li1 box of -25 nm, which Magic
-       refused (2 of 10,000 inputs of the compactor's fuzz on commit e34a70f).
+       refused (2 of 10,000 inputs of the compactor's fuzz on commit 6ef34b4).
      - Medium
      - The box takes the order that its edges keep.
      - tests/test_fuzz_finds.py with tests/cases/sky130_nested_port_below.sticks, and the fuzz on
