@@ -242,3 +242,10 @@ def test_twig_box_follows_the_order_that_its_edges_keep():
     result = compact.compact_file(CASES / "sky130_nested_port_below.sticks")
     assert all(box[0] < box[2] and box[1] < box[3] for _, box in result.drawing.paint)
     assert result.places["X"][1] <= result.marks["second.Y"][1]
+
+
+# a shared column that the file does not draw level
+
+def test_shared_column_at_two_heights_is_refused():
+    with pytest.raises(CompactError, match=r"licon.2 \(170 nm\) from mn1 source mvndc to mn2 source mvndc"):
+        compact.compact_file(CASES / "sky130_shared_level.sticks")

@@ -54,7 +54,7 @@ MISSES = {
     ("ne_buf_4", "seed-00"): "li.3, poly.2",
     ("ne_buf_4", "seed-01"): "li.3, licon.14, poly.2",
     ("ne_buf_4", "seed-02"): "li.3, poly.4",
-    ("ne_buf_4", "seed-03"): "li.3, poly.4",
+    ("ne_buf_4", "seed-03"): "li.3",
     ("ne_buf_4", "seed-04"): "poly.2",
     ("ne_buf_4", "seed-05"): "li.3, poly.2",
     ("ne_buf_4", "seed-06"): "poly.4",

@@ -528,6 +528,12 @@ class _Compactor:
                         self.kinds.get(end.component) != "device" or end.connector not in ("source", "drain")
                         for end in (first, second)):
                     continue
+                # only a column that the file draws level, the two devices side by side
+                levels = {self.nm(self.file_places[end.component][1]) + SKY130.places(
+                    self.drawn.get(id(self.component(end.component)), self.groups[end.component].type),
+                    self.component(end.component).orientation)[end.connector][1] for end in (first, second)}
+                if len(levels) > 1:
+                    continue
                 widths = [device(self.groups[end.component].type).finger for end in (first, second)]
                 wide, narrow = (first, second) if widths[0] >= widths[1] else (second, first)
                 columns = []
