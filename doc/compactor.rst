@@ -351,10 +351,11 @@ Limits
 
 - An instance is placed only as N 1 0 or M 0 1 and at Y = 0, and the parent's twigs reach it only
   through its connectors. Its diffusion can't be shared with the parent's devices.
-- Two devices share a column only through a diffusion twig between their end columns, where the
-  diffusion may step from one width to the other (doc/technology.rst). Columns that the
-  suggested places put on each other without such a twig are tied as one cut and must be of one
-  width.
+- Two devices share a column only through a diffusion twig between their end columns, drawn
+  level in the file, where the diffusion may step from one width to the other
+  (doc/technology.rst). Columns that the suggested places put on each other without such a twig
+  are tied as one cut and must be of one width, and a twig between two devices drawn at two
+  heights keeps their columns licon.2 apart (tests/cases/sky130_shared_level.sticks).
 - A device of several fingers has a source strap, and a strap that stands closer than li.3 to
   its li1 rail is a notch. A device narrower than its band moves away from the rail, so in
   sky130_buf4_f2.sticks two-finger devices compact up to 0.61 um (n-channel) and 1.50 um

@@ -100,7 +100,8 @@ Shared columns and width steps
 ------------------------------
 
 Two devices share a contact column when a diffusion twig joins the end column of one to the end
-column of the other (``ndiff: = mn.drain tn.source;`` in ne_mux2_1's data path). At equal finger
+column of the other (``ndiff: = mn.drain tn.source;`` in ne_mux2_1's data path) and the file
+draws the two devices level. At equal finger
 widths the two columns stand on each other and their cuts are one. When the widths differ, the
 wider device's column takes the narrower device's cut, at the narrower device's y, so that the
 column's cuts fit the narrower device, and the diffusion steps from one width to the other inside
