@@ -335,6 +335,14 @@ RIGHT`` that the rounding of the width to whole sites broke (2). The first three
 36 of the design review. The last was new, and the compactor now holds RIGHT on the site edge
 where a statement ties it (Places, above).
 
+The compactor changed after that run: devices move within their bands, columns may step, and
+straightness is judged in the file's places. The same 10,000 inputs on commit 6ef34b4 found 2
+whose twig box came out upside down (design review row 44), and the build of 300 inputs on
+6873781 one whose lvs failed, a column shared at two heights that drew a third n-channel device
+(tests/cases/sky130_shared_level.sticks). Both are mended. On commit 708086c the 10,000 inputs
+gave 4,414 compacted, 5,574 refused, 12 unread and no fault, and all 300 built inputs passed the
+read-back, drc and lvs.
+
 The benchmark's run on commit e34a70f took 2.2 times as long per compaction as its run on
 01246ca, in the median over the same 34 stick files (1.8 to 3.3 times), on the same machine with
 no other load. ne_inv_1 took 5.0 ms against 2.5 ms and ne_mux2_1 118 ms against 44 ms, and no
