@@ -511,3 +511,14 @@ their width studies, and rows 29 to 32 from the first routing of the bus selecto
      - The box takes the order that its edges keep.
      - tests/test_fuzz_finds.py with tests/cases/sky130_nested_port_below.sticks, and the fuzz on
        commit 6873781 with no fault in 10,000 inputs.
+   * - 45
+     - A column shared at two heights drew a third device.
+     - A mutant of sky130_buf4_shared with its first n-channel device drawn 18 units lower than the
+       output stage compacted with the two source columns' cuts at two heights, and its lvs found
+       three n-channel devices against two (1 of 300 inputs built by the compactor's fuzz on commit
+       6873781).
+     - High
+     - A column is shared, and may step, only where the file draws its two devices level; two
+       columns drawn at two heights keep licon.2 apart and the cell is refused.
+     - tests/test_fuzz_finds.py with tests/cases/sky130_shared_level.sticks, and 300 of 300 built
+       inputs passing on commit 708086c.
