@@ -30,7 +30,7 @@ from fractions import Fraction
 from pathlib import Path
 
 from nesttwig.layout import build, magic, magread
-from nesttwig.layout.compact import CompactError, compact
+from nesttwig.layout.compact import CompactError, compact, instanced
 from nesttwig.sticks import SticksError, reach, read, violations, write
 from nesttwig.sticks.model import Chain, ComponentGroup, Constraint, Coordinate, Edge, Field
 from nesttwig.tech import template as t
@@ -303,17 +303,6 @@ def compacted_cells(cell):
             tops.append(top)
         stack += [group.cell for group in found.groups if group.cell is not None]
     return tops
-
-
-def instanced(cell):
-    """Every cell that the instances of the cell reach, not the cell itself."""
-    found, stack = {}, [cell]
-    while stack:
-        for group in stack.pop().groups:
-            if group.cell is not None and id(group.cell) not in found:
-                found[id(group.cell)] = group.cell
-                stack.append(group.cell)
-    return [inner for inner in found.values() if inner is not cell]
 
 
 def held(result):

@@ -10,7 +10,7 @@ import pytest
 
 from nesttwig import size as sizes
 from nesttwig.layout import build
-from nesttwig.layout.compact import CompactError, compact
+from nesttwig.layout.compact import CompactError, compact, instanced
 from nesttwig.size import SizeError
 from nesttwig.sticks import SticksError, read, read_file, violations, write
 from nesttwig.tech import template as t
@@ -101,17 +101,6 @@ def stick_cell(name):
     return cell
 
 
-def nested(cell):
-    """Every cell that the cell's instances reach, once each."""
-    found, stack = {}, [cell]
-    while stack:
-        for group in stack.pop().groups:
-            if group.cell is not None and id(group.cell) not in found:
-                found[id(group.cell)] = group.cell
-                stack.append(group.cell)
-    return list(found.values())
-
-
 def component_types(cells):
     return {(cell.name, component.name): group.type for cell in cells for group in cell.groups
             for component in group.components}
@@ -147,9 +136,9 @@ def test_point_compacts_and_holds_its_constraints(cell, point):
     unit = Fraction(10 * back.scale[0], back.scale[1])
     edges = {"LEFT": 0, "BOTTOM": 0, "RIGHT": result.width / unit, "TOP": t.HEIGHT / unit}
     assert violations(back, edges=edges) == []
-    for inner in nested(back):
+    for inner in instanced(back):
         assert violations(inner) == [], inner.name
-    found = component_types([back, *nested(back)])
+    found = component_types([back, *instanced(back)])
     assert {key: found.get(key) for key in wanted} == wanted
 
 

@@ -1029,7 +1029,7 @@ def compact(cell, types=None):
     drawn one, of the same channel and finger count; the cell name is that of the nested cell
     where the component is nested."""
     cell = clone(cell)
-    nested = _instanced(cell)
+    nested = instanced(cell)
     drawn = _retype([cell, *nested], types or {})
 
     # nested cells deepest first, so that a long chain of instances needs no recursion; every
@@ -1112,7 +1112,7 @@ def _retype(cells, types):
     return drawn
 
 
-def _instanced(cell):
+def instanced(cell):
     """Every cell that the cell's instances reach, each after the cells that its own instances use."""
     order, done = [], {id(cell)}
     stack = [(cell, iter(cell.groups))]
