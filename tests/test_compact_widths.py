@@ -17,8 +17,7 @@ def cell(path=INVERTER):
 
 
 def held(result):
-    [back] = [found for found in read(write([result.cell]), SKY130) if found.name == result.cell.name] \
-        if not result.cell.cells else [result.cell]
+    [back] = read(write([result.cell]), SKY130)
     edges = {"LEFT": 0, "BOTTOM": 0, "RIGHT": result.width // 5, "TOP": t.HEIGHT // 5}
     return violations(back, edges=edges)
 

@@ -40,10 +40,9 @@ HIGH = {"X": "RIGHT", "Y": "TOP"}
 OTHER = {"X": "Y", "Y": "X"}
 SIDE = {"X": (0, 2), "Y": (1, 3)}
 
-# template: rails and body labels, device rows
+# template: rails and body labels
 RAILS = {"VGND": ("ground", 0), "VPWR": ("power", t.HEIGHT)}
 BODIES = {"VNB": ("ground", 0), "VPB": ("power", t.HEIGHT)}
-ROWS = {"NHV": (t.NDIFF_BOTTOM + t.NDIFF_TOP) // 2, "PHV": (t.PDIFF_BOTTOM + t.PDIFF_TOP) // 2}
 DIRECTIONS = {"input": "input", "output": "output", "tristate": "tristate", "inout": "bidirectional"}
 
 # signal pins: an li1 bar that holds two met1 tracks with an mcon on each wherever it stands
