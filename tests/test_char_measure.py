@@ -115,6 +115,24 @@ def test_disable_delay_counts_from_level_before_edge():
     assert measured == near(RC * np.log(3.0 / (3.0 - 0.1 * VDD)))
 
 
+@pytest.mark.parametrize("input_rising", [True, False])
+@pytest.mark.parametrize("driven_high", [True, False])
+def test_disable_delay_reads_the_level_at_the_half_swing_between_time_points(input_rising, driven_high):
+    # 5 ps time points; the input's half swing falls 1.67 ps after one of them, while coupling
+    # moves the output 10 mV/ps away from the pull until 50 ps into the edge
+    time = np.arange(0.0, 3 * NS, 5 * PS)
+    share = np.clip((time - EDGE) / (20 * PS / 0.6), 0.0, 1.0)
+    coupled = 2.9 + 0.01 / PS * np.clip(time - EDGE, 0.0, 50 * PS)
+    output = np.clip(coupled - 0.002 / PS * np.clip(time - EDGE - 50 * PS, 0.0, None), 0.0, None)
+    found = Waves(time, {"a": VDD * share if input_rising else VDD * (1.0 - share),
+                         "y": output if driven_high else VDD - output}, {})
+    half = 20 * PS / 0.6 / 2
+    level = 2.9 + 0.01 / PS * half
+    peak = 2.9 + 0.01 / PS * 50 * PS
+    expected = 50 * PS - half + (peak - level + 0.1 * VDD) / (0.002 / PS)
+    assert disable_delay(found, "a", "y", input_rising, driven_high, VDD, 0.1) == near(expected, rel=1e-6)
+
+
 def test_disable_delay_without_pull_raises():
     with pytest.raises(MeasureError):
         disable_delay(waves(a=ramp(True), y=np.full_like(TIME, VDD)), "a", "y", True, True, VDD, 0.1)

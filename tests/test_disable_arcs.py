@@ -2,9 +2,9 @@
 
 signoff's arcs check does not simulate three_state_disable entries, so the Liberty's disable
 tables are held here to plain decks (tests/cases/ebufn_2_disable_*.sp) that release Z against a
-50 kOhm resistor and time it from TE_B at half swing to Z 10 % of the swing away from where the
-driver held it at that instant, which is the characteriser's definition. They share no code with
-the characteriser's sessions and measures.
+50 kOhm resistor, step at most 1 ps, and time Z from TE_B at half swing to 10 % of the swing away
+from its level at that instant, which ngspice's measure interpolates between time points. That is
+the characteriser's definition, and the decks share no code with its sessions and measures.
 """
 
 import pytest
@@ -18,6 +18,13 @@ SLEW, LOAD = 200e-12, 30e-15
 CORNERS = read_corners(ROOT / "signoff" / "ne.limits.toml")
 SHARE = 0.02
 
+# the grid's first point, where a 20 ps TE_B edge couples into Z while it is still driven
+LIGHT_SLEW, LIGHT_LOAD = 20e-12, 2e-15
+TYPICAL = next(corner for corner in CORNERS if corner.name == "tt_025C_3v30")
+
+# the specification's bound on a table against its re-simulation
+BOUND_SHARE, BOUND_SECONDS = 0.05, 2e-12
+
 
 def netlist():
     return extracted(CELL)
@@ -27,25 +34,28 @@ def liberty_pin(corner):
     return liberty_cell(corner, CELL).first("pin", "Z")
 
 
-def disable_delays(corner):
-    """(cell_rise, cell_fall) of the TE_B disable arc at the reference point, in seconds."""
+def disable_delays(corner, slew=SLEW, load=LOAD):
+    """(cell_rise, cell_fall) of the TE_B disable arc at one point, in seconds."""
     timings = [timing for timing in liberty_pin(corner).all("timing")
                if timing.get("timing_type") == "three_state_disable"]
     if len(timings) != 1:
         pytest.fail(f"{CELL} has {len(timings)} disable timing groups, not one")
-    return tuple(timings[0].first(f"cell_{edge}").at(SLEW / liberty.NS, LOAD / liberty.PF) * liberty.NS
+    return tuple(timings[0].first(f"cell_{edge}").at(slew / liberty.NS, load / liberty.PF) * liberty.NS
                  for edge in ("rise", "fall"))
+
+
+def simulate(folder, corner, edge, slew, load):
+    """The deck's disable delay of one edge, in seconds."""
+    figures = bench.run(CASES / f"ebufn_2_disable_{edge}.sp", netlist(), CELL, corner, folder, slew, load)
+    if f"disable_{edge}" not in figures:
+        pytest.fail(f"ebufn_2_disable_{edge}.sp printed no disable_{edge}")
+    return figures[f"disable_{edge}"]
 
 
 @pytest.fixture(scope="module")
 def decks(tmp_path_factory):
-    found = {}
-    for corner in CORNERS:
-        for edge in ("rise", "fall"):
-            folder = tmp_path_factory.mktemp(f"{corner.name}_{edge}")
-            figures = bench.run(CASES / f"ebufn_2_disable_{edge}.sp", netlist(), CELL, corner, folder, SLEW, LOAD)
-            found[corner.name, edge] = figures[f"disable_{edge}"]
-    return found
+    return {(corner.name, edge): simulate(tmp_path_factory.mktemp(f"{corner.name}_{edge}"), corner, edge, SLEW, LOAD)
+            for corner in CORNERS for edge in ("rise", "fall")}
 
 
 @pytest.mark.parametrize("corner", CORNERS, ids=[corner.name for corner in CORNERS])
@@ -53,6 +63,15 @@ def test_disable_tables_match_a_second_simulation(decks, corner):
     rise, fall = disable_delays(corner)
     assert decks[corner.name, "rise"] == pytest.approx(rise, rel=SHARE)
     assert decks[corner.name, "fall"] == pytest.approx(fall, rel=SHARE)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_disable_tables_hold_the_bound_under_the_fastest_edge(tmp_path, edge):
+    # Z still moves by coupling while TE_B crosses half swing, so the level that the 10 % counts
+    # from must be read at that instant and not at the time point before it.
+    table = dict(zip(("rise", "fall"), disable_delays(TYPICAL, LIGHT_SLEW, LIGHT_LOAD)))[edge]
+    simulated = simulate(tmp_path, TYPICAL, edge, LIGHT_SLEW, LIGHT_LOAD)
+    assert abs(table - simulated) <= max(BOUND_SHARE * simulated, BOUND_SECONDS)
 
 
 def test_disable_edges_differ_enough_to_show_a_swap(decks):

@@ -1,4 +1,4 @@
-* ebufn_2 disable rise: TE_B rises and a 50 kOhm pull moves Z by 10 % of the swing from where the driver held it
+* ebufn_2 disable rise: TE_B rises and a 50 kOhm pull moves Z by 10 % of the swing from its level at TE_B's half swing
 .param ramp={slew/0.6}
 
 vpwr vpwr 0 {vdd}
@@ -11,16 +11,17 @@ xdut a te_b vgnd vnb vpb vpwr z ne_ebufn_2
 cload z 0 {cload}
 rpull z vpwr 50k
 
-* Z as the driver held it against the pull, sampled until TE_B is at half swing and then kept
-ebuffer zcopy 0 z 0 1
-vsample sample 0 pwl(0 1 {2n+ramp/2} 1 {2n+ramp/2+10p} 0)
-shold zcopy held sample 0 sampler
-.model sampler sw vt=0.5 vh=0.1 ron=10 roff=1e15
-chold held 0 1p
-bmoved moved 0 v={v(z)-v(held)}
-
 .option method=gear reltol=1e-4
-.tran 1p 12n 0 5p
+.tran 1p 12n 0 1p
 
-.meas tran disable_rise trig v(te_b) val={vdd/2} rise=1 targ v(moved) val={0.1*vdd} rise=1
+* Z's level at TE_B's half swing is interpolated between time points, because coupling from a
+* fast TE_B edge moves Z by over 10 mV a picosecond there.
+.control
+run
+let swing = v(vpwr)[0]
+let half = swing / 2
+meas tran held find v(z) when v(te_b)=$&half rise=1
+let level = held + 0.1 * swing
+meas tran disable_rise trig v(te_b) val=$&half rise=1 targ v(z) val=$&level rise=1
+.endc
 .end
