@@ -76,16 +76,14 @@ def transition(waves, output, rising, vdd, lower=0.2, upper=0.8):
 
 
 def disable_delay(waves, related, output, input_rising, driven_high, vdd, threshold):
-    """Input at half swing to the output leaving its driven level by threshold of the swing.
+    """Input at half swing to the output moving threshold of the swing from its level at that instant.
 
-    The driven level is the output's value just before the input edge, so that the pull's own load
-    on the driver does not count."""
+    The level is interpolated between time points, because a fast input edge couples into the
+    output while it is still driven, by over 10 mV a picosecond on ne_ebufn_2. Counting from that
+    level rather than from the rail leaves the pull's own load on the driver out of the delay."""
     start = input_time(waves, related, input_rising, vdd)
-    before = np.nonzero(waves.time <= start)[0]
-    if not len(before):
-        raise MeasureError("the run starts after the input edge")
-    volts = waves.node(output)
-    level = volts[before[-1]] - threshold * vdd if driven_high else volts[before[-1]] + threshold * vdd
+    held = float(np.interp(start, waves.time, waves.node(output)))
+    level = held - threshold * vdd if driven_high else held + threshold * vdd
     return last_crossing(waves, output, level, not driven_high, after=start) - start
 
 

@@ -29,8 +29,8 @@ An enable delay runs from the enable pin at half swing to Z at half swing, with 
 
 | Arc | Corner | Enable to high (ps) | Enable to low (ps) | Disable from low (ps) | Disable from high (ps) |
 |---|---|---|---|---|---|
-| TE_B to Z | tt_025C_3v30 | 301.0 | 348.3 | 351.9 | 296.0 |
-| TE_B to Z | ss_100C_3v00 | 405.4 | 487.9 | 398.0 | 304.3 |
+| TE_B to Z | tt_025C_3v30 | 301.0 | 348.3 | 351.9 | 296.2 |
+| TE_B to Z | ss_100C_3v00 | 405.4 | 487.9 | 398.0 | 304.4 |
 
 ## Leakage
 
