@@ -287,22 +287,32 @@ enable and disable arcs. The enable arcs have a grid of their own with more poin
 and slow edges (doc/characterisation.rst), on which every table holds signoff's bound halfway
 between points. signoff's liberty and arcs checks passed the TE_B arcs at both corners. Its arcs
 check does not simulate disable arcs, so tests/test_disable_arcs.py runs two plain decks
-(tests/cases/ebufn_2_disable_rise.sp and _fall.sp) that release Z against a 50 kOhm resistor, and
-holds the Liberty's disable tables to them within 2 % at the reference point. On the tree of
-commit f16fd86 they gave:
+(tests/cases/ebufn_2_disable_rise.sp and _fall.sp) that release Z against a 50 kOhm resistor,
+step at most 1 ps and read Z's level at TE_B's half swing with ngspice's own interpolating
+measure. The test holds the Liberty's disable tables to them within 2 % at the reference point
+at both corners, and within 5 % or 2 ps at the grid's first point (20 ps and 2 fF) at
+tt_025C_3v30, where coupling from the TE_B edge still moves Z by about 13 mV/ps at the half
+swing. On the tree of commit 10ec749 they gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Point
      - Disable from low, Liberty / deck (ps)
      - Disable from high, Liberty / deck (ps)
    * - tt_025C_3v30
-     - 351.8 / 351.9
-     - 296.0 / 295.7
+     - 200 ps, 30 fF
+     - 351.9 / 351.8
+     - 296.2 / 296.1
+   * - tt_025C_3v30
+     - 20 ps, 2 fF
+     - 154.6 / 154.6
+     - 102.7 / 102.6
    * - ss_100C_3v00
-     - 398.0 / 398.1
-     - 304.2 / 303.9
+     - 200 ps, 30 fF
+     - 398.0 / 398.0
+     - 304.4 / 304.4
 
 Z's capacitance with the driver off is the mean over the two disabled states. With A low the
 n-channel data devices conduct and join Z to the n-channel inner nodes, and with A high the

@@ -58,7 +58,7 @@ Definitions
        then released, so that it starts from the far rail
    * - Disable arc
      - the output is pulled towards the other rail through 50 kOhm for the whole run, and the
-       delay ends where it has moved 10 % of the swing from the level it had at the input edge
+       delay ends where it has moved 10 % of the swing from its level at the input's half swing
 
 A disable arc has delay tables only. Its transitions are a scalar zero, as in the kit's
 libraries, because the edge of a released net belongs to the driver that takes it over.

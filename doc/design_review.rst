@@ -522,3 +522,9 @@ their width studies, and rows 29 to 32 from the first routing of the bus selecto
        columns drawn at two heights keep licon.2 apart and the cell is refused.
      - tests/test_fuzz_finds.py with tests/cases/sky130_shared_level.sticks, and 300 of 300 built
        inputs passing on commit 708086c.
+   * - 46
+     - The disable measure read Z before TE_B's half swing.
+     - ne_ebufn_2's disable fall at tt_025C_3v30, 20 ps and 2 fF: 108.2 ps against 102.6 ps.
+     - Low
+     - The level is interpolated at the half swing.
+     - tests/test_disable_arcs.py and tests/test_char_measure.py.
