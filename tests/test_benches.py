@@ -248,6 +248,22 @@ def test_a_deck_that_sets_its_own_load_fails(tmp_path):
         bench.run(deck, extracted("ne_inv_1"), "ne_inv_1", TT, tmp_path / "run", SLEW, LOAD)
 
 
+def test_measure_names_come_from_meas_lines_and_the_control_block():
+    lines = [".meas tran a_rise trig v(a) val=1.65 rise=1 targ v(y) val=1.65 fall=1",
+             "meas tran outside find v(y) at=1n", ".control", "run",
+             "meas tran held find v(z) when v(te_b)=1.65 rise=1", ".endc"]
+    assert bench.measure_names(lines) == ["a_rise", "held"]
+
+
+def test_a_control_measure_that_never_runs_fails(tmp_path):
+    deck = tmp_path / "ebufn_2_disable_fall.sp"
+    text = (ROOT / "tests" / "cases" / "ebufn_2_disable_fall.sp").read_text()
+    deck.write_text(text.replace("meas tran disable_fall", "if 0\nmeas tran disable_fall").replace(".endc", "end\n.endc"))
+    assert deck.read_text() != text
+    with pytest.raises(bench.BenchError, match="printed no disable_fall"):
+        bench.run(deck, extracted("ne_ebufn_2"), "ne_ebufn_2", TT, tmp_path / "run", SLEW, LOAD)
+
+
 def test_figures_are_read_from_measure_lines():
     log = ("a_rise              =  1.932327e-10 targ=  6.359899e-09 trig=  6.166667e-09\n"
            "signed_pct          =  -2.03851e+00\nStack = 0 bytes.\nTotal DRAM available = 24103.859 MB.\n")

@@ -46,10 +46,7 @@ def disable_delays(corner, slew=SLEW, load=LOAD):
 
 def simulate(folder, corner, edge, slew, load):
     """The deck's disable delay of one edge, in seconds."""
-    figures = bench.run(CASES / f"ebufn_2_disable_{edge}.sp", netlist(), CELL, corner, folder, slew, load)
-    if f"disable_{edge}" not in figures:
-        pytest.fail(f"ebufn_2_disable_{edge}.sp printed no disable_{edge}")
-    return figures[f"disable_{edge}"]
+    return bench.run(CASES / f"ebufn_2_disable_{edge}.sp", netlist(), CELL, corner, folder, slew, load)[f"disable_{edge}"]
 
 
 @pytest.fixture(scope="module")
@@ -69,7 +66,7 @@ def test_disable_tables_match_a_second_simulation(decks, corner):
 def test_disable_tables_hold_the_bound_under_the_fastest_edge(tmp_path, edge):
     # Z still moves by coupling while TE_B crosses half swing, so the level that the 10 % counts
     # from must be read at that instant and not at the time point before it.
-    table = dict(zip(("rise", "fall"), disable_delays(TYPICAL, LIGHT_SLEW, LIGHT_LOAD)))[edge]
+    table = disable_delays(TYPICAL, LIGHT_SLEW, LIGHT_LOAD)[("rise", "fall").index(edge)]
     simulated = simulate(tmp_path, TYPICAL, edge, LIGHT_SLEW, LIGHT_LOAD)
     assert abs(table - simulated) <= max(BOUND_SHARE * simulated, BOUND_SECONDS)
 

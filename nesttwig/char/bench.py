@@ -57,8 +57,15 @@ def instance_nodes(lines, cell, deck):
 
 
 def measure_names(lines):
-    return [match.group(1).lower() for line in lines
-            if (match := re.match(r"\s*\.meas\w*\s+\w+\s+(\w+)", line, re.I))]
+    """The names of the deck's .meas lines and of the meas commands in its .control block."""
+    names, control = [], False
+    for line in lines:
+        word = line.strip().split()[0].lower() if line.strip() else ""
+        if word in (".control", ".endc"):
+            control = word == ".control"
+        elif (match := re.match(r"\s*(\.)?meas\w*\s+\w+\s+(\w+)", line, re.I)) and (match.group(1) or control):
+            names.append(match.group(2).lower())
+    return names
 
 
 def check_deck(lines, cell, deck):

@@ -79,8 +79,8 @@ def disable_delay(waves, related, output, input_rising, driven_high, vdd, thresh
     """Input at half swing to the output moving threshold of the swing from its level at that instant.
 
     The level is interpolated between time points, because a fast input edge couples into the
-    output while it is still driven, by over 10 mV a picosecond on ne_ebufn_2. Counting from that
-    level rather than from the rail leaves the pull's own load on the driver out of the delay."""
+    output while it is still driven. Counting from that level rather than from the rail leaves the
+    pull's own load on the driver out of the delay."""
     start = input_time(waves, related, input_rising, vdd)
     held = float(np.interp(start, waves.time, waves.node(output)))
     level = held - threshold * vdd if driven_high else held + threshold * vdd

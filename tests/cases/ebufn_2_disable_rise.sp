@@ -15,7 +15,7 @@ rpull z vpwr 50k
 .tran 1p 12n 0 1p
 
 * Z's level at TE_B's half swing is interpolated between time points, because coupling from a
-* fast TE_B edge moves Z by over 10 mV a picosecond there.
+* fast TE_B edge still moves Z there.
 .control
 run
 let swing = v(vpwr)[0]
